@@ -1,0 +1,98 @@
+hold and track loop gain, double injection at the amplifier input
+.include ../build/netlist/bias_mirror.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/comp_stage.spice
+.include ../build/netlist/sampler.spice
+.include ../spice/amp_core.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+ven en 0 {vdd}
+vref vref 0 0.5
+vsignal signal 0 0.9
+rsource signal vin 1k
+
+* phases held static, hold state first
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp1a p1a 0 0
+vp1ab p1ab 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+
+xbias iref en vbp vbnc vdd 0 bias_mirror
+xcore vref gate vout vin vbp vbnc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
+xsampler vin plate vout p1 p1b p1a p1ab p2 p2b vdd 0 sampler
+
+* loop broken between plate B and the gate of M2
+vinject gate plate dc 0 ac 1
+iinject 0 gate dc 0 ac 0
+
+* dc path for the floating plate in hold, open at the loop's frequencies
+lservo vout plate 1e6
+
+xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+.control
+set num_threads=1
+save gate plate vinject#branch vdd
+op
+let supply_level = v(vdd)
+set supply = "$&supply_level"
+foreach state 0 1
+  if $state = 1
+    alter vp1 dc = $supply
+    alter vp1b dc = 0
+    alter vp1a dc = $supply
+    alter vp1ab dc = 0
+    alter vp2 dc = 0
+    alter vp2b dc = $supply
+  end
+
+  * voltage injection
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 40 1e3 1e10
+  let voltage_ratio = -v(plate) / v(gate)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 1e3 1e10
+  let current_ratio = i(vinject) / (1 - i(vinject))
+  let tv = {$voltage_plot}.voltage_ratio
+  let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_mag = 1 fall = 1
+  if crossover <= 0
+    echo error: the loop gain never falls through one
+    quit 1
+  end
+  meas ac phase_at find loop_phase at = crossover
+  let margin = 180 + phase_at
+  let crossover_mhz = crossover / 1e6
+  if $state = 0
+    set pm_hold = "$&margin"
+    set fc_hold = "$&crossover_mhz"
+  else
+    set pm_track = "$&margin"
+    set fc_track = "$&crossover_mhz"
+  end
+end
+echo pm_hold_deg = $pm_hold
+echo pm_track_deg = $pm_track
+echo crossover_hold_mhz = $fc_hold
+echo crossover_track_mhz = $fc_track
+.endc
+.end

@@ -1,0 +1,52 @@
+hold step from 0.5 V to 1.3 V into 2 pF
+.include ../build/netlist/bias_mirror.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/comp_stage.spice
+.include ../build/netlist/sampler.spice
+.include ../build/netlist/phase_gen.spice
+.include ../spice/amp_core.spice
+.include ../spice/track_hold.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vref vref 0 0.5
+ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+
+* bench clock: track until 100 ns, hold at 0.5 V, track, then the measured hold from 300 ns
+* kept low for 350 ns so that the final value is taken well after any doublet tail
+vclock clock_source 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
+xdrive1 clock_source 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
+xdrive2 clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+* input steps to 1.3 V just after the second track starts
+vsignal signal 0 pwl(0 0.5 201n 0.5 202n 1.3)
+rsource signal vin 1k
+
+xdut vdd 0 vin vref iref clk en vout track_hold
+
+* 2 pF load, ten unit cells as in Cc
+xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+.control
+set num_threads=1
+save vout xdut.xcore.xcomp.c
+tran 20p 650n 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vout) v(xdut.xcore.xcomp.c)
+meas tran held_before find v(vout) at=295n
+meas tran c_at_end find v(xdut.xcore.xcomp.c) at=645n
+meas tran vout_at_end find v(vout) at=645n
+let c_gap = 1000 * (c_at_end - vout_at_end)
+echo c_gap_mv = $&c_gap
+.endc
+.end

@@ -1,0 +1,12 @@
+rc step for the settle reader test
+V1 vin 0 PULSE(0.5 1.3 20n 1p 1p 1u 2u)
+R1 vin vout 10k
+C1 vout 0 1p
+.control
+set num_threads=1
+tran 1n 320n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata rc_step.txt v(vout) v(vin)
+.endc
+.end

@@ -1,0 +1,244 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set tools [file join [file dirname $here] tools]
+set scratchFiles {}
+
+proc scratch {text} {
+    set channel [file tempfile path]
+    puts -nonewline $channel $text
+    close $channel
+    lappend ::scratchFiles $path
+    return $path
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# exit status, stdout and stderr of one tool run
+proc run {script args} {
+    set out [scratch {}]
+    set err [scratch {}]
+    if {[catch {exec [info nameofexecutable] [file join $::tools $script] {*}$args >$out 2>$err} message options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } else {
+        set status 0
+    }
+    return [list $status [slurp $out] [slurp $err]]
+}
+
+proc expect {result name expected tolerance} {
+    lassign $result status output message
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value] && abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$name: expected $expected within $tolerance, status $status, got '$output$message'"
+}
+
+proc failure {result pattern} {
+    lassign $result status output message
+    if {$status == 1 && $output eq "" && [string match "error: $pattern" [string trim $message]]} {
+        return ok
+    }
+    return "status $status, stdout '$output', stderr '$message'"
+}
+
+# non-uniform grid, golden-ratio steps between shortest and longest
+proc grid {from to shortest longest} {
+    set times [list $from]
+    set t $from
+    for {set k 1} {1} {incr k} {
+        set t [expr {$t + $shortest + ($longest - $shortest) * fmod($k * 0.6180339887, 1.0)}]
+        if {$t >= $to} {
+            break
+        }
+        lappend times $t
+    }
+    lappend times $to
+    return $times
+}
+
+# wrdata layout: header of vector names, then rows
+proc wave_lines {names formula times} {
+    set lines [list [join [lmap name [list time {*}$names] {format " %-15s" $name}] ""]]
+    foreach t $times {
+        set row [format " %.8e " $t]
+        foreach value [apply [list t $formula] $t] {
+            append row [format " %.8e " $value]
+        }
+        lappend lines $row
+    }
+    return $lines
+}
+
+proc wave_file {names formula times} {
+    scratch [join [wave_lines $names $formula $times] \n]\n
+}
+
+# hold starts at 20 ns, a grid point as at a clk breakpoint
+set start 20e-9
+set times [concat [grid 0 $start 0.05e-9 0.3e-9] [lrange [grid $start 320e-9 0.05e-9 0.3e-9] 1 end]]
+set longTimes [concat [grid 0 $start 0.05e-9 0.3e-9] [lrange [grid $start 1020e-9 0.05e-9 0.3e-9] 1 end]]
+set tau 10e-9
+
+set rising [wave_file v(vout) {
+    expr {$t < 20e-9 ? 0.5 : 0.5 + 0.8 * (1 - exp(-($t - 20e-9) / 10e-9))}
+} $times]
+set falling [wave_file v(vout) {
+    expr {$t < 20e-9 ? 1.3 : 1.3 - 0.8 * (1 - exp(-($t - 20e-9) / 10e-9))}
+} $times]
+
+# damped ring, overshoot exp(-pi a / w) = 5 %
+proc ring {t initial step} {
+    set w [expr {2 * acos(-1) / 40e-9}]
+    set a [expr {$w * log(20) / acos(-1)}]
+    set x [expr {$t - 20e-9}]
+    if {$x < 0} {
+        return $initial
+    }
+    expr {$initial + $step * (1 - exp(-$a * $x) * (cos($w * $x) + $a / $w * sin($w * $x)))}
+}
+set ringRising [wave_file v(vout) {ring $t 0.5 0.8} $times]
+set ringFalling [wave_file v(vout) {ring $t 1.3 -0.8} $times]
+
+# slow tail, 1 % of the step with 100 ns
+set slow [wave_file v(vout) {
+    set x [expr {$t - 20e-9}]
+    expr {$x < 0 ? 0.5 : 0.5 + 0.8 * (1 - 0.99 * exp(-$x / 5e-9) - 0.01 * exp(-$x / 100e-9))}
+} $longTimes]
+set finalValue [expr {1.3 - 0.008 * 100e-9 / 5e-9 * (exp(-975e-9 / 100e-9) - exp(-980e-9 / 100e-9))}]
+set band [expr {1e-3 * ($finalValue - 0.5)}]
+set slowSettle [expr {100.0 * log(0.008 / ($band + 1.3 - $finalValue))}]
+set slowTail [expr {1000 * (0.008 * exp(-0.8) + 0.792 * exp(-16) - (1.3 - $finalValue))}]
+
+set flat [wave_file v(vout) {expr {0.9}} $times]
+
+set common [list -column v(vout) -start $start -final 300e-9]
+
+test settle-1.1 {rising first-order step settles in tau ln 1000} -body {
+    set result [run settle.tcl -file $rising {*}$common]
+    list [expect $result settle_ns [expr {$tau * log(1000) * 1e9}] 0.5] \
+        [expect $result final_v 1.3 1e-6] \
+        [expect $result step_v 0.8 1e-6] \
+        [expect $result overshoot_pct 0 0.01] \
+        [expect $result tail_mv [expr {800 * exp(-8)}] 0.005]
+} -result {ok ok ok ok ok}
+
+test settle-1.2 {falling first-order step gives the same settling} -body {
+    set result [run settle.tcl -file $falling {*}$common]
+    list [expect $result settle_ns [expr {$tau * log(1000) * 1e9}] 0.5] \
+        [expect $result final_v 0.5 1e-6] \
+        [expect $result step_v -0.8 1e-6] \
+        [expect $result overshoot_pct 0 0.01] \
+        [expect $result tail_mv [expr {800 * exp(-8)}] 0.005]
+} -result {ok ok ok ok ok}
+
+test settle-1.3 {wider band settles in tau ln 100} -body {
+    set result [run settle.tcl -file $rising {*}$common -fraction 0.01]
+    expect $result settle_ns [expr {$tau * log(100) * 1e9}] 0.5
+} -result ok
+
+test settle-1.4 {band wider than the step gives zero} -body {
+    set result [run settle.tcl -file $rising {*}$common -fraction 2]
+    expect $result settle_ns 0 0
+} -result ok
+
+test settle-1.5 {ngspice wrdata file of an rc step with tau 10 ns} -body {
+    set result [run settle.tcl -file [file join $here cases rc_step.txt] {*}$common]
+    list [expect $result settle_ns [expr {$tau * log(1000) * 1e9}] 0.5] \
+        [expect $result tail_mv [expr {800 * exp(-8)}] 0.005]
+} -result {ok ok}
+
+test settle-2.1 {rising ring overshoots by 5 %} -body {
+    expect [run settle.tcl -file $ringRising {*}$common] overshoot_pct 5 0.2
+} -result ok
+
+test settle-2.2 {falling ring overshoots below final by 5 %} -body {
+    set result [run settle.tcl -file $ringFalling {*}$common]
+    list [expect $result overshoot_pct 5 0.2] [expect $result step_v -0.8 1e-6]
+} -result {ok ok}
+
+test settle-3.1 {slow tail sets settling and the tail at 80 ns after start} -body {
+    set result [run settle.tcl -file $slow -column v(vout) -start $start -final 1000e-9]
+    list [expect $result settle_ns $slowSettle 0.5] \
+        [expect $result tail_mv $slowTail 0.005] \
+        [expect $result final_v $finalValue 1e-6]
+} -result {ok ok ok}
+
+test settle-3.2 {tail point follows -tail-at} -body {
+    set result [run settle.tcl -file $slow -column v(vout) -start $start -final 1000e-9 -tail-at 40e-9]
+    expect $result tail_mv [expr {1000 * (0.008 * exp(-0.4) + 0.792 * exp(-8) - (1.3 - $finalValue))}] 0.005
+} -result ok
+
+test settle-4.1 {flat waveform has no step} -body {
+    failure [run settle.tcl -file $flat {*}$common] {*no step*}
+} -result ok
+
+test settle-4.2 {missing file} -body {
+    failure [run settle.tcl -file [file join $here cases no_such_wave.txt] {*}$common] {*no waveform file*}
+} -result ok
+
+test settle-4.3 {missing column} -body {
+    failure [run settle.tcl -file $rising -column v(out) -start $start -final 300e-9] {*no column v(out)*}
+} -result ok
+
+test settle-4.4 {garbled number} -body {
+    set lines [wave_lines v(vout) {expr {0.5}} $times]
+    lset lines 200 " 1.0e-8  0.5x"
+    failure [run settle.tcl -file [scratch [join $lines \n]] {*}$common] {*line 201*not a finite number*}
+} -result ok
+
+test settle-4.5 {short row} -body {
+    set lines [wave_lines v(vout) {expr {0.5}} $times]
+    lset lines 200 " 1.0e-8"
+    failure [run settle.tcl -file [scratch [join $lines \n]] {*}$common] {*line 201: expected 2 fields, found 1*}
+} -result ok
+
+test settle-4.6 {no header line} -body {
+    set lines [lrange [wave_lines v(vout) {expr {0.5}} $times] 1 end]
+    failure [run settle.tcl -file [scratch [join $lines \n]] {*}$common] {*not a header*}
+} -result ok
+
+test settle-4.7 {final time beyond the data} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start $start -final 400e-9] {*outside the data*}
+} -result ok
+
+test settle-4.8 {start before the data} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start -10e-9 -final 300e-9] {*outside the data*}
+} -result ok
+
+test settle-4.9 {final window still moving} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start $start -final 50e-9 -tail-at 20e-9] {*still outside the band*}
+} -result ok
+
+test settle-4.10 {tail point after the final time} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start $start -final 60e-9] {*-tail-at*}
+} -result ok
+
+test settle-4.11 {missing option} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start $start] {*missing option -final*}
+} -result ok
+
+test settle-4.12 {unknown option} -body {
+    failure [run settle.tcl -file $rising {*}$common -band 0.001] {*unknown option -band*}
+} -result ok
+
+test settle-4.13 {option that is not a number} -body {
+    failure [run settle.tcl -file $rising -column v(vout) -start 20ns -final 300e-9] {*-start*20ns*}
+} -result ok
+
+test settle-4.14 {too few points in the hold} -body {
+    set sparse [wave_file v(vout) {expr {$t < 20e-9 ? 0.5 : 1.3}} {0 20e-9 100e-9 200e-9 300e-9}]
+    failure [run settle.tcl -file $sparse {*}$common] {*too few points*}
+} -result ok
+
+foreach path $scratchFiles {
+    file delete $path
+}
+cleanupTests
