@@ -90,21 +90,23 @@ meas tran supply_current avg vsense#branch from=51n to=451n
 
 foreach name $checked
   if $name ge 1000
-    echo error: measure $name failed, no figures printed
+    echo error: measure $name failed
     quit 1
   end
 end
 
 let lead = vector(2)
 let gap_fall = vector(2)
-let gap_rise = vector(4)
+let gap_rise = vector(2)
 let delay = vector(2)
 foreach cycle 1 2
   let k = $cycle - 1
   let lead[k] = p1_fall_$cycle - p1a_fall_$cycle
   let gap_fall[k] = p2_rise_$cycle - p1_fall_$cycle
-  let gap_rise[2*k] = p1_rise_$cycle - p2_fall_$cycle
-  let gap_rise[2*k + 1] = p1a_rise_$cycle - p2_fall_$cycle
+  let gap_rise[k] = p1_rise_$cycle - p2_fall_$cycle
+  if p1a_rise_$cycle lt p1_rise_$cycle
+    let gap_rise[k] = p1a_rise_$cycle - p2_fall_$cycle
+  end
   let delay[k] = p2_rise_$cycle - clk_fall_$cycle
 end
 

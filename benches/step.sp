@@ -6,6 +6,7 @@ hold step from 0.5 V to 1.3 V into 2 pF
 .include ../build/netlist/phase_gen.spice
 .include ../spice/amp_core.spice
 .include ../spice/track_hold.spice
+.include fixture.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -15,8 +16,7 @@ ven en 0 pwl(0 0 2n 0 2.1n {vdd})
 * bench clock: track until 100 ns, hold at 0.5 V, track, then the measured hold from 300 ns
 * kept low for 350 ns so that the final value is taken well after any doublet tail
 vclock clock_source 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
-xdrive1 clock_source 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
-xdrive2 clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xdriver clock_source clk vdd 0 clock_driver
 
 * input steps to 1.3 V just after the second track starts
 vsignal signal 0 pwl(0 0.5 201n 0.5 202n 1.3)
@@ -24,17 +24,7 @@ rsource signal vin 1k
 
 xdut vdd 0 vin vref iref clk en vout track_hold
 
-* 2 pF load, ten unit cells as in Cc
-xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload vout 0 adc_load
 
 .control
 set num_threads=1

@@ -2,6 +2,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 .include ../build/netlist/sampler.spice
+.include ../build/netlist/bias_mirror.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/comp_stage.spice
+.include ../spice/amp_core.spice
 
 xsampler vin inn out p1 p1b p1a p1ab p2 p2b vdd vss sampler
 
@@ -20,6 +24,19 @@ vp1 p1 0 {s1on*vdd}
 vp1b p1b 0 {(1-s1on)*vdd}
 vp2 p2 0 {s3on*vdd}
 vp2b p2b 0 {(1-s3on)*vdd}
+
+* amplifier in hold with vout servoed to 1.3 V, for the headroom of M5, M7 and M7c
+iref vdd iref 10u
+ven en 0 {vdd}
+vref vref 0 0.5
+vsignal signal 0 1.3
+rsource signal vin_amp 1k
+xbias iref en vbp vbnc vdd vss bias_mirror
+xcore vref inn_amp vout_amp vin_amp vbp vbnc p1 p1b p1a p1ab p2 p2b vdd vss amp_core
+xsampler_amp vin_amp inn_amp vout_amp p1 p1b p1a p1ab p2 p2b vdd vss sampler
+xload1 vout_amp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+lservo vout_amp servo 1e6
+vshift servo inn_amp 0.8
 
 * test current into plate a through an ammeter
 itest 0 probe 1u
@@ -59,6 +76,29 @@ let ron_s3_max_kohm = vecmax(ron) / 1000
 let ron_s3_at_v = vecmax((ron ge vecmax(ron)) * v(vin))
 let s3_valid = (points eq 81) and (phases gt 1) and (ron_s3_max_kohm gt 0) and (ron_s3_max_kohm lt 1000)
 set s3_plot = $curplot
+
+* headroom in the s3 state, which is hold
+op
+alter vshift dc = 2.1 - v(vout_amp)
+op
+if abs(v(vout_amp) - 1.3) > 2e-3
+  echo error: servo missed vout 1.3 V
+  quit 1
+end
+let tail_margin = @m.xcore.xota.xm5_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xm5_1.msky130_fd_pr__pfet_01v8[vdsat]
+let out_margin = @m.xcore.xota.xm7_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xm7_1.msky130_fd_pr__pfet_01v8[vdsat]
+let comp_margin = @m.xcore.xcomp.xm7c_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xcomp.xm7c_1.msky130_fd_pr__pfet_01v8[vdsat]
+let pair_margin = (tail_margin + out_margin - abs(tail_margin - out_margin)) / 2
+let least_margin = (pair_margin + comp_margin - abs(pair_margin - comp_margin)) / 2
+let headroom = 1000 * least_margin
+set headroom_text = "$&headroom"
+let m5_mv = 1000 * tail_margin
+let m7_mv = 1000 * out_margin
+let m7c_mv = 1000 * comp_margin
+echo m5_headroom_mv = $&m5_mv
+echo m7_headroom_mv = $&m7_mv
+echo m7c_headroom_mv = $&m7c_mv
+echo headroom_mv = $headroom_text
 
 * a failed sweep leaves the old plot current, so both plots must differ
 strcmp same_plot $s1_plot $s3_plot

@@ -12,6 +12,7 @@ proc tcltest::cleanupTestsHook {} {
 
 set troubled [tcltest::runAllTests]
 
+puts "[expr {$total - $failed}] passed, $failed failed"
 if {$total == 0} {
     puts stderr "no test ran"
     exit 1

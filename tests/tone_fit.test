@@ -2,52 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
-set here [file dirname [file normalize [info script]]]
-set tools [file join [file dirname $here] tools]
-set scratchFiles {}
-
-proc scratch {text} {
-    set channel [file tempfile path]
-    puts -nonewline $channel $text
-    close $channel
-    lappend ::scratchFiles $path
-    return $path
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# exit status, stdout and stderr of one tool run
-proc run {script args} {
-    set out [scratch {}]
-    set err [scratch {}]
-    if {[catch {exec [info nameofexecutable] [file join $::tools $script] {*}$args >$out 2>$err} message options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } else {
-        set status 0
-    }
-    return [list $status [slurp $out] [slurp $err]]
-}
-
-proc expect {result name expected tolerance} {
-    lassign $result status output message
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value] && abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$name: expected $expected within $tolerance, status $status, got '$output$message'"
-}
-
-proc failure {result pattern} {
-    lassign $result status output message
-    if {$status == 1 && $output eq "" && [string match "error: $pattern" [string trim $message]]} {
-        return ok
-    }
-    return "status $status, stdout '$output', stderr '$message'"
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # non-uniform grid, golden-ratio steps between shortest and longest
 proc grid {from to shortest longest} {

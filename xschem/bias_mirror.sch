@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} 220 -30 2 0 {name=l14 lab=mid}
 C {devices/lab_pin.sym} 220 30 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l16 lab=vss}
 T {PMOS master, the unit of M5, M7 and M7c} 160 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPM L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPM L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 220 -370 2 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} 220 -400 2 0 {name=l20 lab=vdd}
 T {a fifth of the unit, 10 uA} 360 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPV L=0.5 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPV L=1 W=8 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 420 -430 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 2 0 {name=l23 lab=vbnc}

@@ -5,48 +5,48 @@ V {}
 S {}
 E {}
 T {comp source, five units, a copy of M7} -40 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M7c_1 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M7c_1 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 lab=vbp}
 C {devices/lab_pin.sym} 20 -430 2 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -370 2 0 {name=l3 lab=c}
 C {devices/lab_pin.sym} 20 -400 2 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M7c_2 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M7c_2 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 220 -370 2 0 {name=l7 lab=c}
 C {devices/lab_pin.sym} 220 -400 2 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M7c_3 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M7c_3 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 420 -430 2 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 2 0 {name=l11 lab=c}
 C {devices/lab_pin.sym} 420 -400 2 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7c_4 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7c_4 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 620 -430 2 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 620 -370 2 0 {name=l15 lab=c}
 C {devices/lab_pin.sym} 620 -400 2 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7c_5 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7c_5 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 820 -430 2 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 2 0 {name=l19 lab=c}
 C {devices/lab_pin.sym} 820 -400 2 0 {name=l20 lab=vdd}
 T {comp driver, four units, a copy of M6} -40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6c_1 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6c_1 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=n1}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l22 lab=c}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M6c_2 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M6c_2 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 220 170 2 0 {name=l26 lab=c}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6c_3 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6c_3 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 420 170 2 0 {name=l30 lab=c}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M6c_4 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M6c_4 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l33 lab=n1}
 C {devices/lab_pin.sym} 620 170 2 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l35 lab=vss}
@@ -99,34 +99,34 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -30 0 0 {name=Csr_5 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1600 -60 2 0 {name=l65 lab=br}
 C {devices/lab_pin.sym} 1600 0 2 0 {name=l66 lab=ar}
 T {S1r, copy of S1} 1160 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=M1rn L=0.15 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=M1rn L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l67 lab=p1}
 C {devices/lab_pin.sym} 1220 -430 2 0 {name=l68 lab=vin}
 C {devices/lab_pin.sym} 1220 -370 2 0 {name=l69 lab=ar}
 C {devices/lab_pin.sym} 1220 -400 2 0 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M1rp L=0.35 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M1rp L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l71 lab=p1b}
 C {devices/lab_pin.sym} 1420 -430 2 0 {name=l72 lab=vin}
 C {devices/lab_pin.sym} 1420 -370 2 0 {name=l73 lab=ar}
 C {devices/lab_pin.sym} 1420 -400 2 0 {name=l74 lab=vdd}
 T {S3r, copy of S3} 1560 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=M3rn L=0.15 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=M3rn L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l75 lab=p2}
 C {devices/lab_pin.sym} 1620 -430 2 0 {name=l76 lab=ar}
 C {devices/lab_pin.sym} 1620 -370 2 0 {name=l77 lab=c}
 C {devices/lab_pin.sym} 1620 -400 2 0 {name=l78 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M3rp L=0.35 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M3rp L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l79 lab=p2b}
 C {devices/lab_pin.sym} 1820 -430 2 0 {name=l80 lab=ar}
 C {devices/lab_pin.sym} 1820 -370 2 0 {name=l81 lab=c}
 C {devices/lab_pin.sym} 1820 -400 2 0 {name=l82 lab=vdd}
 T {S2r, copy of S2} 1160 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M2rn L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M2rn L=0.15 W=2.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l83 lab=p1a}
 C {devices/lab_pin.sym} 1220 170 2 0 {name=l84 lab=br}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l85 lab=c}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M2rp L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=M2rp L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l87 lab=p1ab}
 C {devices/lab_pin.sym} 1420 170 2 0 {name=l88 lab=br}
 C {devices/lab_pin.sym} 1420 230 2 0 {name=l89 lab=c}

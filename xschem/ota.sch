@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {tail, three master units, 150 uA} -40 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M5_1 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M5_1 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 lab=vbp}
 C {devices/lab_pin.sym} 20 -430 2 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -370 2 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -400 2 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M5_2 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M5_2 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 220 -370 2 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 -400 2 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M5_3 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M5_3 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 420 -430 2 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 2 0 {name=l11 lab=tail}
@@ -58,49 +58,49 @@ C {devices/lab_pin.sym} 420 230 2 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l36 lab=vss}
 T {output source, five master units, 250 uA,
 matched unit by unit to M7c} 760 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7_1 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7_1 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l37 lab=vbp}
 C {devices/lab_pin.sym} 820 -430 2 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 2 0 {name=l39 lab=out}
 C {devices/lab_pin.sym} 820 -400 2 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M7_2 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M7_2 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l41 lab=vbp}
 C {devices/lab_pin.sym} 1020 -430 2 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1020 -370 2 0 {name=l43 lab=out}
 C {devices/lab_pin.sym} 1020 -400 2 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M7_3 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M7_3 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l45 lab=vbp}
 C {devices/lab_pin.sym} 1220 -430 2 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1220 -370 2 0 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1220 -400 2 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M7_4 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M7_4 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l49 lab=vbp}
 C {devices/lab_pin.sym} 1420 -430 2 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1420 -370 2 0 {name=l51 lab=out}
 C {devices/lab_pin.sym} 1420 -400 2 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M7_5 L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M7_5 L=1 W=40 nf=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 1620 -430 2 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1620 -370 2 0 {name=l55 lab=out}
 C {devices/lab_pin.sym} 1620 -400 2 0 {name=l56 lab=vdd}
 T {output driver, four units matched to M6c,
 L = 0.4 keeps R2 near 13 kOhm for the doublet} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M6_1 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M6_1 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l57 lab=n1}
 C {devices/lab_pin.sym} 820 170 2 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 820 230 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6_2 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6_2 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l61 lab=n1}
 C {devices/lab_pin.sym} 1020 170 2 0 {name=l62 lab=out}
 C {devices/lab_pin.sym} 1020 230 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1020 200 2 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6_3 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M6_3 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l65 lab=n1}
 C {devices/lab_pin.sym} 1220 170 2 0 {name=l66 lab=out}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M6_4 L=0.4 W=26 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M6_4 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l69 lab=n1}
 C {devices/lab_pin.sym} 1420 170 2 0 {name=l70 lab=out}
 C {devices/lab_pin.sym} 1420 230 2 0 {name=l71 lab=vss}

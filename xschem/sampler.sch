@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=inn}
-C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=p1}
-C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=p1b}
-C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=p1a}
-C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=p1ab}
-C {devices/ipin.sym} -400 -160 0 0 {name=p8 lab=p2}
-C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=p2b}
-C {devices/iopin.sym} -400 -120 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} -400 -300 0 0 {name=pin1 lab=vin}
+C {devices/iopin.sym} -400 -280 0 0 {name=pin2 lab=inn}
+C {devices/iopin.sym} -400 -260 0 0 {name=pin3 lab=out}
+C {devices/ipin.sym} -400 -240 0 0 {name=pin4 lab=p1}
+C {devices/ipin.sym} -400 -220 0 0 {name=pin5 lab=p1b}
+C {devices/ipin.sym} -400 -200 0 0 {name=pin6 lab=p1a}
+C {devices/ipin.sym} -400 -180 0 0 {name=pin7 lab=p1ab}
+C {devices/ipin.sym} -400 -160 0 0 {name=pin8 lab=p2}
+C {devices/ipin.sym} -400 -140 0 0 {name=pin9 lab=p2b}
+C {devices/iopin.sym} -400 -120 0 0 {name=pin10 lab=vdd}
+C {devices/iopin.sym} -400 -100 0 0 {name=pin11 lab=vss}
 T {cs 1 pf, five 0.2 pf unit cells shared with cc and load} 0 -280 0 0 0.2 0.2 {}
 T {top plate c0 on inn, least parasitic on plate b} 0 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -180 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
