@@ -53,7 +53,7 @@ if abs(v(vout) - 0.9) > 2e-3
   echo error: servo missed vout 0.9 V
   quit 1
 end
-let c_offset = 1000 * abs(v(xcore.xcomp.c) - v(vout))
+let c_offset = 1000 * (v(xcore.xcomp.c) - v(vout))
 set c_offset_mv = "$&c_offset"
 
 * differential gain, inputs driven in antiphase about vref
@@ -61,6 +61,12 @@ ac dec 10 1 1e3
 let open = mag(v(vout) / (v(vref) - v(inn)))
 let gain = db(open[0])
 set gain_db = "$&gain"
+let first_path = mag(v(xcore.n1) / (v(vref) - v(inn)))
+let second_path = mag(v(vout) / v(xcore.n1))
+let first = db(first_path[0])
+let second = db(second_path[0])
+set first_stage_db = "$&first"
+set second_stage_db = "$&second"
 
 * pole and zero with the plate passive again, as in hold
 alter cdrive c = 1e-18
@@ -102,6 +108,8 @@ set gain_1v3_db = "$&gain_high"
 
 echo gain_db = $gain_db
 echo gain_1v3_db = $gain_1v3_db
+echo first_stage_db = $first_stage_db
+echo second_stage_db = $second_stage_db
 echo k_pct = $k_pct
 echo tau_out_ns = $tau_out_ns
 echo tau_comp_ns = $tau_comp_ns

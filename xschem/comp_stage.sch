@@ -31,22 +31,22 @@ C {devices/lab_pin.sym} 820 -430 2 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 2 0 {name=l19 lab=c}
 C {devices/lab_pin.sym} 820 -400 2 0 {name=l20 lab=vdd}
 T {comp driver, four units, a copy of M6} -40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6c_1 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6c_1 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=n1}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l22 lab=c}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M6c_2 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M6c_2 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 220 170 2 0 {name=l26 lab=c}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6c_3 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6c_3 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 420 170 2 0 {name=l30 lab=c}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M6c_4 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M6c_4 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l33 lab=n1}
 C {devices/lab_pin.sym} 620 170 2 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l35 lab=vss}
@@ -131,9 +131,9 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l87 lab=p1ab}
 C {devices/lab_pin.sym} 1420 170 2 0 {name=l88 lab=br}
 C {devices/lab_pin.sym} 1420 230 2 0 {name=l89 lab=c}
 C {devices/lab_pin.sym} 1420 200 2 0 {name=l90 lab=vdd}
-T {C_B copy, lvt gate sized to M2's
-gate capacitance in saturation} 1560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MBr L=1 W=24 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+T {C_B copy, lvt gate sized to plate B's
+bootstrapped load, which centres k at tt} 1560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MBr L=1 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l91 lab=br}
 C {devices/lab_pin.sym} 1620 170 2 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 1620 230 2 0 {name=l93 lab=vdd}

@@ -21,14 +21,14 @@ C {devices/lab_pin.sym} 420 -430 2 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 2 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 420 -400 2 0 {name=l12 lab=vdd}
 T {lvt pair in its own well for headroom at 0.5 V,
-L = 1 for first-stage gain, W for gm/Id near 7,
-gate area bounded by C_B} -40 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=1 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+L = 2 for first-stage gain at ff_hot, W for gm/Id near 7,
+gate bootstrapped by the tail, so C_B stays near 30 fF} -40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=2 W=80 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l13 lab=inp}
 C {devices/lab_pin.sym} 20 -230 2 0 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 20 -170 2 0 {name=l15 lab=n1}
 C {devices/lab_pin.sym} 20 -200 2 0 {name=l16 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2 L=1 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2 L=2 W=80 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 420 -230 2 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 420 -170 2 0 {name=l19 lab=d2}
@@ -44,14 +44,14 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l25 lab=vbnc}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l26 lab=d2}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l27 lab=x3}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l28 lab=vss}
-T {wide-swing mirror, long and narrow
-so that gm3/gm1 stays under 0.7} -40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=1 W=8 nf=2 model=nfet_01v8 spiceprefix=X}
+T {wide-swing mirror, lvt so that d2 sits at n1
+and M1, M2 see equal V_SD (common-mode rejection)} -40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M4 L=1 W=12 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l29 lab=d2}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l30 lab=x4}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M3 L=1 W=8 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M3 L=1 W=12 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l33 lab=d2}
 C {devices/lab_pin.sym} 420 170 2 0 {name=l34 lab=x3}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l35 lab=vss}
@@ -84,23 +84,24 @@ C {devices/lab_pin.sym} 1620 -430 2 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1620 -370 2 0 {name=l55 lab=out}
 C {devices/lab_pin.sym} 1620 -400 2 0 {name=l56 lab=vdd}
 T {output driver, four units matched to M6c,
-L = 0.4 keeps R2 near 13 kOhm for the doublet} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M6_1 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+L = 0.4 keeps R2 low for the doublet,
+W = 8 lowers n1 for M1's V_SD at ff_hot} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M6_1 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l57 lab=n1}
 C {devices/lab_pin.sym} 820 170 2 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 820 230 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6_2 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6_2 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l61 lab=n1}
 C {devices/lab_pin.sym} 1020 170 2 0 {name=l62 lab=out}
 C {devices/lab_pin.sym} 1020 230 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1020 200 2 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M6_3 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M6_3 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l65 lab=n1}
 C {devices/lab_pin.sym} 1220 170 2 0 {name=l66 lab=out}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M6_4 L=0.6 W=5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M6_4 L=0.4 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l69 lab=n1}
 C {devices/lab_pin.sym} 1420 170 2 0 {name=l70 lab=out}
 C {devices/lab_pin.sym} 1420 230 2 0 {name=l71 lab=vss}
