@@ -34,7 +34,7 @@ First review
      - k off by 2% at ss_hot leaves a tail of 0.28% of the step with a 55 ns time constant, settling 79 to 88 ns. About 0.2 pF of the load is not MIM and drifts against the capacitor corners.
      - risks settling and overshoot
      - k within 1% at ss_hot with corner drift. Cc, the replica Cs and the bench load come from one MIM unit cell. R2 times C_out at most 30 ns.
-     - gain.k_pct (own row doublet_match) is met at every corner (0.00% at tt, -0.92% at ss_cold). The mismatch rows of the step bench fail, and R2 times C_out is 50 to 66 ns, so the fault stands open under settling_mismatch and settling_tail.
+     - gain.k_pct (own row doublet_match) is met at every corner (0.00% at tt, -0.92% at ss_cold). The mismatch rows of the step bench fail, and R2 times C_out is 50 to 61 ns, so the fault stands open under settling_mismatch and settling_tail.
    * - R5
      - 20 seeds at ss_cold, vout 1.3 V. c has no DC feedback and a 2% current-ratio error puts it 0.12 V from vout. M7c leaves saturation in about one seed in four and the overshoot reaches 4.6%. After en, c floats.
      - blocks the mismatch rows

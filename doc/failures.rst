@@ -24,7 +24,7 @@ Doublet mismatch from the C_B copy
    The copy of plate B's load in the replica sampler was first sized as a full copy of M2's gate (L = 1.5, W = 36), which made k 9.2% at tt. M2's gate is bootstrapped by the tail, so plate B sees only about 30 fF (beta is 0.97 in the noise bench), while the copy, with its source and body on vdd, showed its whole gate. At W = 4 the copy gave k = -0.96%, and at W = 8 (L = 1) k is 0.00% at tt and within 1% at every corner.
 
 Settling at ss_hot
-   The first whole run gave 100.2 ns at ss_hot. With the C_B copy at W = 4 it was 81.3 ns, with a tail of 0.82 mV at 80 ns. With k centred and the wider M6 it is 75.0 ns. The tail is still 0.70 mV at 80 ns, because the doublet's time constant is 50 to 66 ns where the plan allows 30 ns.
+   The first whole run gave 100.2 ns at ss_hot. With the C_B copy at W = 4 it was 81.3 ns, with a tail of 0.82 mV at 80 ns. With k centred and the wider M6 it is 75.0 ns. The tail is still 0.70 mV at 80 ns, because the doublet's time constant is 50 to 61 ns where the plan allows 30 ns.
 
 Settling under mismatch
    The mismatch rows fail at every drawn corner (up to 181.9 ns at ss_hot). c has no DC feedback, so its offset from vout is the comp stage's input offset (M6 to M6c, M7 to M7c) times its own gain of about 35 dB, and the 20 tt seeds of the step bench put c up to 0.31 V from vout. The largest tail at 80 ns (4.9 mV) goes with that largest offset, because the conductances at c no longer match those at vout and k moves (the gain bench's k_pct spans -11% to +5% over its seeds). No fix has been tried yet. The plan's route is more area in M6, M6c, M7 and M7c and a lower R2.
