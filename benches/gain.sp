@@ -4,6 +4,7 @@ amp_core open-loop gain, output pole and comp zero
 .include ../build/netlist/comp_stage.spice
 .include ../build/netlist/sampler.spice
 .include ../spice/amp_core.spice
+.include fixture.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -22,16 +23,7 @@ vp2b p2b 0 0
 xbias iref en vbp vbnc vdd 0 bias_mirror
 xcore vref inn vout vin vbp vbnc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
 xsampler vin inn vout p1 p1b p1a p1ab p2 p2b vdd 0 sampler
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload vout 0 adc_load
 
 * dc servo on the floating plate: vout - vshift at dc, open at ac
 lservo vout servo 1e6

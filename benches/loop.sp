@@ -4,6 +4,7 @@ hold and track loop gain, double injection at the amplifier input
 .include ../build/netlist/comp_stage.spice
 .include ../build/netlist/sampler.spice
 .include ../spice/amp_core.spice
+.include fixture.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -31,16 +32,7 @@ iinject 0 gate dc 0 ac 0
 * dc path for the floating plate in hold, open at the loop's frequencies
 lservo vout plate 1e6
 
-xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload vout 0 adc_load
 
 .control
 set num_threads=1

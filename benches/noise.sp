@@ -4,6 +4,7 @@ held output noise estimate, .noise in hold and track plus sampled kT/C
 .include ../build/netlist/comp_stage.spice
 .include ../build/netlist/sampler.spice
 .include ../spice/amp_core.spice
+.include fixture.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -27,16 +28,7 @@ xsampler vin inn vout p1 p1b p1a p1ab p2 p2b vdd 0 sampler
 * dc path for the floating plate in hold, noiseless and open above 1 kHz
 lservo vout inn 1e6
 
-xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload5 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload6 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload7 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload8 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload9 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload10 vout 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xload vout 0 adc_load
 
 * unit cells of the corner, read back for the kT/C term
 vprobe probe 0 dc 0 ac 1

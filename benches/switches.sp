@@ -104,6 +104,7 @@ echo headroom_mv = $headroom_text
 strcmp same_plot $s1_plot $s3_plot
 if $same_plot eq 0
   echo "error: switches: the s3 sweep made no plot of its own"
+  quit 1
 else
   setplot $s1_plot
   if s1_valid
@@ -113,6 +114,7 @@ else
     set s1_at = $&ron_s1_at_v
   else
     echo "error: switches: s1 sweep missing, incomplete or out of range"
+    quit 1
   end
   setplot $s3_plot
   if s3_valid
@@ -122,6 +124,7 @@ else
     set s3_at = $&ron_s3_at_v
   else
     echo "error: switches: s3 sweep missing, incomplete or out of range"
+    quit 1
   end
 end
 

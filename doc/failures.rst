@@ -12,7 +12,7 @@ Common-mode and ground rejection
    The row is still missed (31.9 dB at tt, 24.4 dB at ff_hot). A transient of the ground deck at tt with more nodes saved shows vout moving 435 uV for 20 mV on vss while inn moves 50 uV, and the tail node moving 330 uV. Two attempts were run at tt and not kept: M5 at L = 2 (W = 80 for the same saturation voltage) gave 34.4 dB, and the C_B copy tied to vss in place of vdd left the figure at 32.3 dB. The path from vss to plate B is still being taken apart.
 
 DC gain at ff_hot
-   The first whole run gave 55.6 dB at ff_hot. M1 had little V_SD left, because the tail sits at vref plus V_SG1 and n1 at V_GS6, and M4 was near triode. M1 and M2 went to L = 2 (W = 80), the mirror to lvt and vbnc was raised, which gave 63.1 dB, and with M5, M7 and M7c at L = 1 it was 65.5 dB. The first stage still gave only 30.4 dB at ff_hot, with M1 at 0.45 V V_SD against a saturation voltage of 0.30 V. Widening M6 and M6c from 6 um to 8 um a unit lowers n1, and the gain at ff_hot is now 67.5 dB.
+   The first whole run gave 55.6 dB at ff_hot. M1 had little V_SD left, because the tail sits at vref plus V_SG1 and n1 at V_GS6, and M4 was near triode. M1 and M2 went to L = 2 (W = 80), the mirror to lvt and vbnc was raised, which gave 63.1 dB, and with M5, M7 and M7c at L = 1 it was 65.5 dB. The gain bench at ff_hot still gave only 30.4 dB for the first stage, and its operating point showed M1 at 0.45 V V_SD against a saturation voltage of 0.30 V. Widening M6 and M6c from 6 um to 8 um a unit lowers n1, and the gain at ff_hot is now 67.5 dB.
 
 Noise at 85 C
    The first whole run estimated 342 to 451 uV, and the sizes since have left it between 394 and 494 uV over the corners (440 uV at tt now). A per-device run of the noise deck at tt shows the output and comp stages in front (M6 164 uV, M6c 158 uV, M7 109 uV, M7c 105 uV), then the bias input device MI1 (119 uV) and the mirror (M3, M4 about 84 uV each). The plan's budget counted only the first stage, and the lvt mirror puts gm3/gm1 near 1.2. No attempt aimed at noise has been made yet.
@@ -27,7 +27,7 @@ Settling at ss_hot
    The first whole run gave 100.2 ns at ss_hot. With the C_B copy at W = 4 it was 81.3 ns, with a tail of 0.82 mV at 80 ns. With k centred and the wider M6 it is 75.0 ns. The tail is still 0.70 mV at 80 ns, because the doublet's time constant is 50 to 61 ns where the plan allows 30 ns.
 
 Settling under mismatch
-   The mismatch rows fail at every drawn corner (up to 181.9 ns at ss_hot). c has no DC feedback, so its offset from vout is the comp stage's input offset (M6 to M6c, M7 to M7c) times its own gain of about 35 dB, and the 20 tt seeds of the step bench put c up to 0.31 V from vout. The largest tail at 80 ns (4.9 mV) goes with that largest offset, because the conductances at c no longer match those at vout and k moves (the gain bench's k_pct spans -11% to +5% over its seeds). No fix has been tried yet. The plan's route is more area in M6, M6c, M7 and M7c and a lower R2.
+   The mismatch rows fail at every drawn corner (up to 181.9 ns at ss_hot). c has no DC feedback, so its offset from vout is the comp stage's input offset (M6 to M6c, M7 to M7c) times its own gain of about 35 dB, and the 20 tt seeds of the step bench put c up to 0.31 V from vout. The largest tail at 80 ns (4.9 mV) goes with that largest offset, because the conductances at c no longer match those at vout and k moves (the gain bench's k_pct spans -11% to +5% over its seeds). The first whole run gave up to 217 ns. The whole run before the C_B copy went to W = 8 and M6 to W = 8 gave 197.3 ns at ss_hot with the c offset spanning -428 to +359 mV at three sigma. After those two changes it is 181.9 ns and -383 to +321 mV. Neither change aimed at mismatch, and none that does has been tried yet. The plan's route is more area in M6, M6c, M7 and M7c and a lower R2.
 
 Phase generator
 ---------------

@@ -1,4 +1,5 @@
 rc step for the settle reader test
+* writes rc_step.txt beside it (ngspice -b rc_step.cir), the input of the settle test
 V1 vin 0 PULSE(0.5 1.3 20n 1p 1p 1u 2u)
 R1 vin vout 10k
 C1 vout 0 1p
