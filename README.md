@@ -93,7 +93,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. In CI on 8 cores the whole signoff run took 77 s and .ci/run 1 min 19 s in all. .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. In CI on 8 cores the whole signoff run took 81 s and .ci/run 1 min 24 s in all. .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
