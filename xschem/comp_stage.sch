@@ -51,37 +51,37 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l33 lab=n1}
 C {devices/lab_pin.sym} 620 170 2 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 620 200 2 0 {name=l36 lab=vss}
-T {Cc, ten MIM units, equal to the 2 pF load; top plate on n1} -40 -120 0 0 0.2 0.2 {}
+T {Cc, ten MIM units, equal to the 2 pF load; top plate on n1, bottom on z} -40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -30 0 0 {name=Cc_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -60 2 0 {name=l37 lab=n1}
-C {devices/lab_pin.sym} 0 0 2 0 {name=l38 lab=c}
+C {devices/lab_pin.sym} 0 0 2 0 {name=l38 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -30 0 0 {name=Cc_2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -60 2 0 {name=l39 lab=n1}
-C {devices/lab_pin.sym} 100 0 2 0 {name=l40 lab=c}
+C {devices/lab_pin.sym} 100 0 2 0 {name=l40 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -30 0 0 {name=Cc_3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -60 2 0 {name=l41 lab=n1}
-C {devices/lab_pin.sym} 200 0 2 0 {name=l42 lab=c}
+C {devices/lab_pin.sym} 200 0 2 0 {name=l42 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -30 0 0 {name=Cc_4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -60 2 0 {name=l43 lab=n1}
-C {devices/lab_pin.sym} 300 0 2 0 {name=l44 lab=c}
+C {devices/lab_pin.sym} 300 0 2 0 {name=l44 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -30 0 0 {name=Cc_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -60 2 0 {name=l45 lab=n1}
-C {devices/lab_pin.sym} 400 0 2 0 {name=l46 lab=c}
+C {devices/lab_pin.sym} 400 0 2 0 {name=l46 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 0 0 {name=Cc_6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -60 2 0 {name=l47 lab=n1}
-C {devices/lab_pin.sym} 500 0 2 0 {name=l48 lab=c}
+C {devices/lab_pin.sym} 500 0 2 0 {name=l48 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -30 0 0 {name=Cc_7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -60 2 0 {name=l49 lab=n1}
-C {devices/lab_pin.sym} 600 0 2 0 {name=l50 lab=c}
+C {devices/lab_pin.sym} 600 0 2 0 {name=l50 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -30 0 0 {name=Cc_8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -60 2 0 {name=l51 lab=n1}
-C {devices/lab_pin.sym} 700 0 2 0 {name=l52 lab=c}
+C {devices/lab_pin.sym} 700 0 2 0 {name=l52 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -30 0 0 {name=Cc_9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -60 2 0 {name=l53 lab=n1}
-C {devices/lab_pin.sym} 800 0 2 0 {name=l54 lab=c}
+C {devices/lab_pin.sym} 800 0 2 0 {name=l54 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -30 0 0 {name=Cc_10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -60 2 0 {name=l55 lab=n1}
-C {devices/lab_pin.sym} 900 0 2 0 {name=l56 lab=c}
+C {devices/lab_pin.sym} 900 0 2 0 {name=l56 lab=z}
 T {replica Cs, five MIM units as in the sampler} 1200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -30 0 0 {name=Csr_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -60 2 0 {name=l57 lab=br}
@@ -149,7 +149,18 @@ C {devices/lab_pin.sym} 2100 -30 2 0 {name=l98 lab=vss}
 C {devices/capa.sym} 2200 -60 0 0 {name=Cwire_br value=5f}
 C {devices/lab_pin.sym} 2200 -90 2 0 {name=l99 lab=br}
 C {devices/lab_pin.sym} 2200 -30 2 0 {name=l100 lab=vss}
+T {Rz, cancels the Miller zero gm6c/Cc} 960 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 -30 0 0 {name=Rz L=5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -60 2 0 {name=l101 lab=z}
+C {devices/lab_pin.sym} 1000 0 2 0 {name=l102 lab=c}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l103 lab=vss}
+T {Rd, 3 kOhm, damps any c to vout difference} 1960 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 -400 0 0 {name=Rd L=12 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -430 2 0 {name=l104 lab=c}
+C {devices/lab_pin.sym} 2000 -370 2 0 {name=l105 lab=out}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l106 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=n1}
+C {devices/iopin.sym} -300 -530 0 0 {name=p12 lab=out}
 C {devices/ipin.sym} -300 -470 0 0 {name=p2 lab=vin}
 C {devices/ipin.sym} -300 -440 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} -300 -410 0 0 {name=p4 lab=p1}
