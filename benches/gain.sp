@@ -20,8 +20,8 @@ vp1ab p1ab 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias iref en vbp vbnc vdd 0 bias_mirror
-xcore vref inn vout vin vbp vbnc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
+xbias iref en vbp vbnc vbpc vdd 0 bias_mirror
+xcore vref inn vout vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
 xsampler vin inn vout p1 p1b p1a p1ab p2 p2b vdd 0 sampler
 xload vout 0 adc_load
 

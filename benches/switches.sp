@@ -31,8 +31,8 @@ ven en 0 {vdd}
 vref vref 0 0.5
 vsignal signal 0 1.3
 rsource signal vin_amp 1k
-xbias iref en vbp vbnc vdd vss bias_mirror
-xcore vref inn_amp vout_amp vin_amp vbp vbnc p1 p1b p1a p1ab p2 p2b vdd vss amp_core
+xbias iref en vbp vbnc vbpc vdd vss bias_mirror
+xcore vref inn_amp vout_amp vin_amp vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss amp_core
 xsampler_amp vin_amp inn_amp vout_amp p1 p1b p1a p1ab p2 p2b vdd vss sampler
 xload1 vout_amp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 lservo vout_amp servo 1e6

@@ -39,9 +39,8 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 420 -430 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 2 0 {name=l23 lab=vbnc}
 C {devices/lab_pin.sym} 420 -400 2 0 {name=l24 lab=vdd}
-T {weak diode, vbnc one saturation
-voltage above the mirror's V_GS} 360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNV L=2 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {vbnc diode, about 0.25 V across M4 at every corner} 360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNV L=0.8 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l25 lab=vbnc}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l27 lab=vss}
@@ -74,9 +73,56 @@ C {devices/lab_pin.sym} 980 -200 0 0 {name=l45 lab=enb}
 C {devices/lab_pin.sym} 1020 -230 2 0 {name=l46 lab=vbnc}
 C {devices/lab_pin.sym} 1020 -170 2 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 -200 2 0 {name=l48 lab=vss}
+T {cascode gate, tracks n1 plus 0.25 V less V_SG of M1c} 1160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPQ L=1 W=48 nf=3 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l201 lab=vbp}
+C {devices/lab_pin.sym} 1220 170 2 0 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 1220 230 2 0 {name=l203 lab=q}
+C {devices/lab_pin.sym} 1220 200 2 0 {name=l204 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 200 0 0 {name=Rq L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 170 2 0 {name=l205 lab=q}
+C {devices/lab_pin.sym} 1400 230 2 0 {name=l206 lab=r}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MNR L=0.5 W=3.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l208 lab=r}
+C {devices/lab_pin.sym} 1620 170 2 0 {name=l209 lab=r}
+C {devices/lab_pin.sym} 1620 230 2 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 1620 200 2 0 {name=l211 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MPR L=1 W=80 nf=5 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l212 lab=vbpc}
+C {devices/lab_pin.sym} 1820 170 2 0 {name=l213 lab=q}
+C {devices/lab_pin.sym} 1820 230 2 0 {name=l214 lab=vbpc}
+C {devices/lab_pin.sym} 1820 200 2 0 {name=l215 lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MNS L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l216 lab=nref}
+C {devices/lab_pin.sym} 2020 170 2 0 {name=l217 lab=vbpc}
+C {devices/lab_pin.sym} 2020 230 2 0 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 2020 200 2 0 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MSB L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l220 lab=enb}
+C {devices/lab_pin.sym} 2220 170 2 0 {name=l221 lab=vbpc}
+C {devices/lab_pin.sym} 2220 230 2 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 2220 200 2 0 {name=l223 lab=vss}
+T {vbpc decoupling, holds M1c's gate through the hold edge} 2360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=Cbc_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 170 2 0 {name=l301 lab=vbpc}
+C {devices/lab_pin.sym} 2400 230 2 0 {name=l302 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 200 0 0 {name=Cbc_2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 170 2 0 {name=l303 lab=vbpc}
+C {devices/lab_pin.sym} 2500 230 2 0 {name=l304 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 0 0 {name=Cbc_3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 170 2 0 {name=l305 lab=vbpc}
+C {devices/lab_pin.sym} 2600 230 2 0 {name=l306 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=Cbc_4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 170 2 0 {name=l307 lab=vbpc}
+C {devices/lab_pin.sym} 2700 230 2 0 {name=l308 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=Cbc_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 2 0 {name=l309 lab=vbpc}
+C {devices/lab_pin.sym} 2800 230 2 0 {name=l310 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -300 -470 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -300 -440 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -300 -410 0 0 {name=p4 lab=vbnc}
+C {devices/opin.sym} -300 -395 0 0 {name=p7 lab=vbpc}
 C {devices/iopin.sym} -300 -380 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -350 0 0 {name=p6 lab=vss}
