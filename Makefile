@@ -3,7 +3,22 @@ CELLS := bias_mirror ota comp_stage sampler phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: netlists sim test clean
+CROSSINGS := crossings/track_hold.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high sf fs ss_passives_low ff_passives_high
+CROSSING_BENCHES := phases switches gain loop step
+CROSSING_FIGURES := \
+  phases.lead_min_ns phases.lead_max_ns phases.nonoverlap_fall_min_ns phases.nonoverlap_fall_max_ns \
+  phases.nonoverlap_rise_min_ns phases.delay_max_ns phases.parked_ok phases.phase_current_ua \
+  switches.ron_max_kohm switches.ron_s1_max_kohm switches.ron_s3_max_kohm switches.headroom_mv \
+  switches.m5_headroom_mv switches.m7_headroom_mv switches.m7c_headroom_mv \
+  gain.gain_db gain.gain_1v3_db gain.first_stage_db gain.second_stage_db gain.k_pct \
+  gain.tau_out_ns gain.c_offset_mv \
+  loop.pm_hold_deg loop.pm_track_deg loop.crossover_hold_mhz loop.crossover_track_mhz \
+  step.start_ns step.settle_ns step.overshoot_pct step.tail_mv step.c_gap_mv
+comma := ,
+space := $(subst x, ,x)
+
+.PHONY: netlists sim test crossings clean
 
 netlists: $(NETLISTS)
 
@@ -23,6 +38,18 @@ sim: netlists
 
 test:
 	tclsh tests/all.tcl
+
+# outside CI: each block's shortest bench once at every crossing, two simulations at a time
+crossings: netlists
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@start=$$(date +%s); sim=0; table=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+	  -j 2 --out build/crossings/runs >build/crossings/sim.log 2>&1 || sim=$$?; \
+	tclsh tools/crossings_table.tcl -runs build/crossings/runs/spec -corners '$(CROSSING_CORNERS)' \
+	  -figures '$(CROSSING_FIGURES)' -out build/crossings/results.txt || table=1; \
+	echo "signoff sim exit status $$sim, $$(( $$(date +%s) - start )) s with two simulations at a time" \
+	  >>build/crossings/results.txt; \
+	cat build/crossings/results.txt; [ $$sim -eq 0 ] && [ $$table -eq 0 ]
 
 clean:
 	rm -rf build

@@ -46,3 +46,82 @@ On-resistance probe
 
 Quoting in post steps
    A post step names columns such as v(vout), which the shell reads as a subshell. The columns are quoted in signoff/track_hold.toml.
+
+Ground return split
+-------------------
+
+Split of the ground path
+   Before any device change the ground path was taken apart on a scratch copy of the leaf netlists, which was not kept. Each device group had its vss pins on a node of its own and its vdd pins on a node that rides on that node by the supply, as vdd rides on vss in the ground bench, so a PMOS group's return is its vdd connection. Each return had its own DC source on the common vss. The circuit was held in hold, with the phases at their hold levels from DC sources on a return of their own and vout servoed to 0.9 V through the inductor and shift source of the gain bench. At DC the servo closes the loop at unity gain, so the change of vout is the input-referred sensitivity. Each return was swept over ±5 mV alone, then vss as a whole. The same deck then drove each return with 1 V at 100 kHz, where the servo is open and plate B floats as in hold. That column is read at vout, the quantity that the ground row measures, and its phase is given because the terms cancel. The runs were at tt and at ff_hot (ff, 1.98 V, 85 C).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 12 12 21 21
+
+      * - return
+        - DC, tt (%)
+        - DC, ff_hot (%)
+        - 100 kHz at vout, tt (%)
+        - 100 kHz at vout, ff_hot (%)
+      * - pair and tail (M5 sources and bodies)
+        - -1.49
+        - -4.17
+        - 115 at 180 deg
+        - 145 at 180 deg
+      * - NMOS mirror (M3, M4, M3c, M4c)
+        - -1.29
+        - -3.81
+        - 2.53 at 180 deg
+        - 7.76 at 180 deg
+      * - output stage (M6, M7)
+        - +2.00
+        - +4.57
+        - 42.0 at 85 deg
+        - 45.0 at 82 deg
+      * - comp stage (M6c, M7c)
+        - 0.00
+        - 0.00
+        - 40.9 at -92 deg
+        - 43.4 at -92 deg
+      * - bias_mirror, NMOS side
+        - +0.04
+        - +0.11
+        - 1.25 at 3 deg
+        - 0.68 at 4 deg
+      * - bias_mirror, PMOS master (MPM, MPV, MEP, MSP)
+        - +0.59
+        - +2.15
+        - 112 at -1 deg
+        - 142 at -1 deg
+      * - sampler switch bodies
+        - 0.00
+        - 0.00
+        - 0.11 at 180 deg
+        - 0.11 at 180 deg
+      * - replica switch bodies and the C_B copy
+        - 0.00
+        - 0.00
+        - below 0.001
+        - below 0.001
+      * - phases
+        - 0.00
+        - 0.00
+        - 0.05 at 180 deg
+        - 0.06 at 180 deg
+      * - whole vss
+        - -0.14
+        - -1.14
+        - 2.53 at 171 deg
+        - 6.02 at 176 deg
+
+   The whole-vss figures at 100 kHz are 31.9 dB and 24.4 dB, the ground bench's transient figures at both corners, so the split accounts for the row. The groups add up to the whole at DC. At 100 kHz they leave -0.50% at tt and -0.60% at ff_hot to what stays on the common vss, which is the size of the 5 fF wire-load estimate on plate B against the 1 pF Cs.
+
+   At DC three terms nearly cancel, and each follows from the operating point. The output stage's term is (1 + gm7/gm6)/A1, because n1 must follow its return while M7's current moves with its own V_SG (1.98% at tt from gm7/gm6 = 0.79 and A1 = 39.1 dB). The mirror's term is close to gds2/gm1, because d2 follows the mirror's return while n1 is held (1.17% at tt). The tail's term is the tail node's move gm5/(2·gm1) per volt times the pair's common-mode rejection (gds1 + gds2)/(2·gm1) (1.54% at tt). The comp stage has no DC path to vout and reads zero there.
+
+   At 100 kHz with plate B floating, the tail node's move reaches plate B through M2's gate capacitance, so the tail return alone moves vout by more than itself. The PMOS master moves vbp by nearly the same amount in the other sense, and on one vss only the difference acts on M5 (2.8% at tt, 3.2% at ff_hot). The output and comp stages cancel in the same way (2.4% and 5.1%), because c follows n1 when both stages move together. The mirror's path is flat in frequency, about twice its input-referred DC figure at vout, and at ff_hot it is the largest single term.
+
+   ff_hot is worse because the first stage loses its gain there. The lvt pair's V_SG falls from 0.73 V to 0.59 V, so the tail sits at 1.09 V, while n1 (V_GS6) falls only from 0.65 V to 0.61 V. M1's V_SD drops from 0.58 V to 0.48 V while its saturation voltage rises from 0.24 V to 0.29 V at 85 C, and M2 keeps 0.14 V of margin (0.43 V against 0.29 V). The pair's output conductances rise from 5.1 and 5.9 uS to 9.9 and 15.0 uS, gm1 falls from 502 to 435 uS, and the gain bench's first_stage_db falls from 39.1 dB to 32.0 dB. The three main terms rest on gds/gm of the pair or on 1/A1, so each grows 2.3 to 3 times.
+
+   The mirror and tail terms have the opposite sign to the output and comp stages' term. A cascode on the n1 side alone divides the output term by the rise of A1 but leaves gds2/gm1. Adding the split's terms with the output and comp stages' term cut five times gives about 10% at vout at ff_hot, worse than now. This is a sum of the figures above, not a simulation. M2's drain needs the same treatment as M1's, or the mirror term must be cut otherwise.
+
+Crossings on the current circuit
+   The first run of ``make crossings`` on this circuit missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.

@@ -80,6 +80,11 @@ test tone_fit-2.2 {window too short to tell the tone from a ramp} -body {
     failure [run tone_fit.tcl -file $dense {*}[dict replace $fit -from 0 -to 20e-9]] {*singular*}
 } -result ok
 
+# 2000 fit points over 20 us put every sine sample of 49.975 MHz on a zero
+test tone_fit-2.12 {tone at the fit grid's nyquist rate leaves an empty sine column} -body {
+    failure [run tone_fit.tcl -file $tone200 {*}[dict replace $fit -from 0 -to 20e-6 -frequency 49.975e6]] {*singular*}
+} -result ok
+
 test tone_fit-2.3 {too few points in the window} -body {
     failure [run tone_fit.tcl -file $tone200 {*}[dict replace $fit -to 2.1e-6]] {*too few points*}
 } -result ok

@@ -1,51 +1,19 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
-# gaussian elimination with partial pivoting
-proc solve {matrix rhs} {
-    set size [llength $rhs]
-    set largest 0.0
-    foreach row $matrix {
-        foreach entry $row {
-            set largest [expr {max($largest, abs($entry))}]
-        }
+# least squares by the singular values of the design matrix
+proc solve {design samples} {
+    if {[catch {package require math::linearalgebra} message]} {
+        error "tcllib's math::linearalgebra is needed for the fit: $message"
     }
+    lassign [math::linearalgebra::determineSVD $design] left singular right
+    set largest [tcl::mathfunc::max {*}$singular]
+    set smallest [tcl::mathfunc::min {*}$singular]
 
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) <= 1e-10 * $largest} {
-            error "singular fit: the window cannot tell the tone from the offset and droop"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $rhs $pivot]
-            lset rhs $pivot [lindex $rhs $column]
-            lset rhs $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset rhs $row [expr {[lindex $rhs $row] - $factor * [lindex $rhs $column]}]
-        }
+    # refuse a degenerate fit here, because leastSquaresSVD drops a null direction silently
+    if {$smallest <= 1e-6 * $largest} {
+        error [format "singular fit: the window cannot tell the tone from the offset and droop (singular values %.3g to %.3g)" $smallest $largest]
     }
-
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rhs $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
+    return [math::linearalgebra::leastSquaresSVD $design $samples]
 }
 
 proc tone_fit {arguments} {
@@ -70,40 +38,27 @@ proc tone_fit {arguments} {
     set count [expr {max(2000, [waveform::window $times $from $to 10])}]
     set samples [waveform::resample $times $values $from $to $count]
 
-    # normal equations
-    # the ramp runs on u = (t - from)/(to - from) to keep the matrix well scaled
+    # design matrix
+    # the ramp runs on u = (t - from)/(to - from) to keep the columns of one size
     set span [expr {$to - $from}]
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set matrix [lrepeat 4 [lrepeat 4 0.0]]
-    set rhs [lrepeat 4 0.0]
+    set design {}
     for {set k 0} {$k < $count} {incr k} {
         set u [expr {double($k) / ($count - 1)}]
         set t [expr {$from + $u * $span}]
-        set basis [list 1.0 $u [expr {sin($omega * $t)}] [expr {cos($omega * $t)}]]
-        set value [lindex $samples $k]
-        for {set row 0} {$row < 4} {incr row} {
-            set p [lindex $basis $row]
-            lset rhs $row [expr {[lindex $rhs $row] + $p * $value}]
-            for {set column $row} {$column < 4} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] + $p * [lindex $basis $column]}]
-            }
-        }
-    }
-    for {set row 1} {$row < 4} {incr row} {
-        for {set column 0} {$column < $row} {incr column} {
-            lset matrix $row $column [lindex $matrix $column $row]
-        }
+        lappend design [list 1.0 $u [expr {sin($omega * $t)}] [expr {cos($omega * $t)}]]
     }
 
-    lassign [solve $matrix $rhs] offset ramp sine cosine
-    set slope [expr {$ramp / $span}]
+    lassign [solve $design $samples] offset ramp sine cosine
+
+    # V/s equals uV/us
+    set droop [expr {$ramp / $span}]
     set tone [expr {hypot($sine, $cosine)}]
     if {$tone == 0} {
         error "no tone at $frequency Hz, the rejection is unbounded"
     }
 
-    # 1 V/s is 1 uV/us
-    return [list tone_uv [expr {1e6 * $tone}] droop_uv_per_us [expr {$slope * 1e6 * 1e-6}] \
+    return [list tone_uv [expr {1e6 * $tone}] droop_uv_per_us $droop \
             rejection_db [expr {20.0 * log10($amplitude / $tone)}]]
 }
 
