@@ -28,11 +28,11 @@ xload vout 0 adc_load
 
 .control
 set num_threads=1
-save vout xdut.xcore.xcomp.c
+save vout clk xdut.xcore.xcomp.c
 tran 20p 650n 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(vout) v(xdut.xcore.xcomp.c)
+wrdata step.txt v(vout) v(xdut.xcore.xcomp.c) v(clk)
 meas tran held_before find v(vout) at=295n
 meas tran c_at_end find v(xdut.xcore.xcomp.c) at=645n
 meas tran vout_at_end find v(vout) at=645n
