@@ -9,7 +9,7 @@ held output noise estimate, .noise in hold and track plus sampled kT/C
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 ven en 0 {vdd}
-vref vref 0 dc 0.5 ac 1
+vref vref 0 dc 0.5 ac 0
 vsignal signal 0 dc 0.9 ac 1
 rsource signal vin 1k
 
@@ -30,6 +30,9 @@ lservo vout inn 1e6
 
 xload vout 0 adc_load
 
+* ac current into vout, for the feedback factor alone
+ibeta 0 vout dc 0 ac 0
+
 * unit cells of the corner, read back for the kT/C term
 vprobe probe 0 dc 0 ac 1
 xprobe1 probe 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
@@ -48,7 +51,9 @@ set supply = "$&supply_level"
 let temp_c = @rthermometer[temp]
 set temperature = "$&temp_c"
 
-* feedback factor and sampling capacitance in hold
+* feedback factor from plate B's own capacitance, vref and vin at ac ground
+alter vsignal acmag = 0
+alter ibeta acmag = 1
 ac lin 1 1e6 1e6
 let beta = mag(v(inn) / v(vout))
 let cs = mag(i(vprobe)) / (2 * pi * 1e6)
@@ -57,12 +62,14 @@ let cs_value = cs
 echo beta = $&beta_value > noise_terms.txt
 echo cs_f = $&cs_value >> noise_terms.txt
 echo temp_c = $temperature >> noise_terms.txt
+alter vsignal acmag = 1
+alter ibeta acmag = 0
 
 * autozero cancels what lies below the sample rate, so the band starts at 1 MHz
-noise v(vout) vsignal dec 20 1e6 1e10
+set filetype = ascii
+noise v(vout) vsignal dec 20 1e6 1e10 1
 setplot noise2
-let hold_total = onoise_total
-echo hold_onoise_v = $&hold_total >> noise_terms.txt
+write noise_hold.raw all
 
 * track: S1, S2 on, the noise at vout is the noise on plate B
 alter vp1 dc = $supply
@@ -71,10 +78,9 @@ alter vp1a dc = $supply
 alter vp1ab dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $supply
-noise v(vout) vsignal dec 20 1e6 1e10
+noise v(vout) vsignal dec 20 1e6 1e10 1
 setplot noise4
-let track_total = onoise_total
-echo track_onoise_v = $&track_total >> noise_terms.txt
+write noise_track.raw all
 shell cat noise_terms.txt
 .endc
 .end

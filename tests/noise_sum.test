@@ -5,9 +5,7 @@ configure {*}$argv
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 proc terms {args} {
-    set values [dict merge {
-        hold_onoise_v 80e-6 track_onoise_v 60e-6 beta 1 cs_f 1e-12 temp_c 85
-    } $args]
+    set values [dict merge {beta 1 cs_f 1e-12 temp_c 85} $args]
     set text ""
     dict for {name value} $values {
         append text "$name = $value\n"
@@ -15,81 +13,169 @@ proc terms {args} {
     scratch $text
 }
 
+# an integrated noise plot as ngspice writes it in ascii
+proc raw {values {plot "Integrated Noise"}} {
+    set text "Title: test\nDate: none\nPlotname: $plot\nFlags: real\n"
+    append text "No. Variables: [dict size $values]\nNo. Points: 1\nVariables:\n"
+    set index 0
+    dict for {name value} $values {
+        append text "\t$index\t$name\tvoltage\n"
+        incr index
+    }
+    append text "Values:\n 0"
+    dict for {name value} $values {
+        append text "\t$value\n"
+    }
+    scratch $text
+}
+
+proc hold_noise {args} {
+    raw [dict merge {
+        v(onoise_total) 58.309518948453004e-6
+        v(onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt) 30e-6
+        v(onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.id) 29e-6
+        v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 30e-6
+        v(onoise_total_r.xcore.xcomp.xrd.x0.rbody_thermal) 30e-6
+        v(onoise_total_r.xcore.xcomp.xrd.x0.rhead) 40e-6
+        v(onoise_total_rsource) 0
+        v(onoise_total_rsource_thermal) 0
+    } $args]
+}
+
+proc track_noise {args} {
+    raw [dict merge {
+        v(onoise_total) 50e-6
+        v(onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt) 40e-6
+        v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 30e-6
+        v(onoise_total_r.xcore.xcomp.xrd.x0.rhead) 0
+        v(onoise_total_rsource) 0
+    } $args]
+}
+
+proc groups {{text "first xcore.xota.xm1\nrd xcore.xcomp.xrd  # poly\nsource rsource\n"}} {
+    scratch $text
+}
+
+proc sum {terms hold track groups args} {
+    run noise_sum.tcl -file $terms -hold $hold -track $track -groups $groups {*}$args
+}
+
 proc ktc {beta} {
     expr {1e6 * sqrt(1.380649e-23 * (85 + 273.15) / ($beta * 1e-12))}
 }
 
-test noise_sum-1.1 {known terms at 85 C} -body {
-    set result [run noise_sum.tcl -file [terms]]
+test noise_sum-1.1 {known terms, beta 1} -body {
+    set result [sum [terms] [hold_noise] [track_noise] [groups]]
     list [expect $result ktc_uv [ktc 1] 1e-3] \
-        [expect $result hold_uv 80 1e-3] \
-        [expect $result track_uv 60 1e-3] \
-        [expect $result out_noise_uv [expr {sqrt([ktc 1]**2 + 80**2 + 60**2)}] 1e-3]
-} -result {ok ok ok ok}
+        [expect $result first_hold_uv 30 1e-6] \
+        [expect $result rd_hold_uv 50 1e-6] \
+        [expect $result hold_uv 58.3095 1e-3] \
+        [expect $result first_track_uv 40 1e-6] \
+        [expect $result rd_track_uv 30 1e-6] \
+        [expect $result track_uv 50 1e-6] \
+        [expect $result out_noise_uv [expr {sqrt([ktc 1]**2 + 58.3095**2 + 50**2)}] 1e-3]
+} -result {ok ok ok ok ok ok ok ok}
 
-test noise_sum-1.2 {beta 0.5 doubles the track term} -body {
-    set result [run noise_sum.tcl -file [terms beta 0.5]]
+test noise_sum-1.2 {beta 0.5 doubles the track terms, not the hold terms} -body {
+    set result [sum [terms beta 0.5] [hold_noise] [track_noise] [groups]]
     list [expect $result ktc_uv [ktc 0.5] 1e-3] \
-        [expect $result hold_uv 80 1e-3] \
-        [expect $result track_uv 120 1e-3] \
-        [expect $result out_noise_uv [expr {sqrt([ktc 0.5]**2 + 80**2 + 120**2)}] 1e-3]
-} -result {ok ok ok ok}
+        [expect $result rd_hold_uv 50 1e-6] \
+        [expect $result first_track_uv 80 1e-6] \
+        [expect $result track_uv 100 1e-6] \
+        [expect $result out_noise_uv [expr {sqrt([ktc 0.5]**2 + 58.3095**2 + 100**2)}] 1e-3]
+} -result {ok ok ok ok ok}
 
 test noise_sum-1.3 {temperature enters in kelvin} -body {
-    expect [run noise_sum.tcl -file [terms temp_c -40]] ktc_uv [expr {1e6 * sqrt(1.380649e-23 * 233.15 / 1e-12)}] 1e-3
+    expect [sum [terms temp_c -40] [hold_noise] [track_noise] [groups]] ktc_uv [expr {1e6 * sqrt(1.380649e-23 * 233.15 / 1e-12)}] 1e-3
 } -result ok
 
-test noise_sum-1.4 {blank lines and extra figures are passed over} -body {
-    set path [terms]
-    set channel [open $path a]
-    puts $channel "\ngain_db = 70"
-    close $channel
-    expect [run noise_sum.tcl -file $path] hold_uv 80 1e-3
+test noise_sum-1.4 {a listed poly resistor is printed with its noise} -body {
+    expect [sum [terms] [hold_noise] [track_noise] [groups] -resistors xcore.xcomp.xrd] xcore_xcomp_xrd_hold_uv 50 1e-6
 } -result ok
 
-test noise_sum-2.1 {missing file} -body {
-    failure [run noise_sum.tcl -file [file join $here cases no_such_terms.txt]] {*no noise terms file*}
+test noise_sum-1.5 {the first group that matches takes the device} -body {
+    set result [sum [terms] [hold_noise] [track_noise] [groups "early xcore.*\nfirst xcore.xota.xm1\nsource rsource\n"]]
+    list [expect $result early_hold_uv 58.3095 1e-3] [expect $result first_hold_uv 0 1e-9]
+} -result {ok ok}
+
+test noise_sum-2.1 {missing terms file} -body {
+    failure [sum [file join $here cases no_such_terms.txt] [hold_noise] [track_noise] [groups]] {*no noise terms file*}
 } -result ok
 
-test noise_sum-2.2 {missing key} -body {
-    set path [scratch "hold_onoise_v = 80e-6\ntrack_onoise_v = 60e-6\nbeta = 1\ntemp_c = 85\n"]
-    failure [run noise_sum.tcl -file $path] {*has no cs_f*}
+test noise_sum-2.2 {missing noise file} -body {
+    failure [sum [terms] [file join $here cases no_such.raw] [track_noise] [groups]] {*no integrated noise file*}
 } -result ok
 
-test noise_sum-2.3 {duplicated key} -body {
+test noise_sum-2.3 {missing key} -body {
+    set path [scratch "beta = 1\ntemp_c = 85\n"]
+    failure [sum $path [hold_noise] [track_noise] [groups]] {*has no cs_f*}
+} -result ok
+
+test noise_sum-2.4 {duplicated key} -body {
     set path [terms]
     set channel [open $path a]
     puts $channel "beta = 0.9"
     close $channel
-    failure [run noise_sum.tcl -file $path] {*line 6 gives beta a second time*}
+    failure [sum $path [hold_noise] [track_noise] [groups]] {*line 4 gives beta a second time*}
 } -result ok
 
-test noise_sum-2.4 {value that is not a number} -body {
-    failure [run noise_sum.tcl -file [terms cs_f 1p]] {*cs_f = '1p' is not a finite number*}
-} -result ok
-
-test noise_sum-2.5 {line without an equals sign} -body {
-    set path [terms]
-    set channel [open $path a]
-    puts $channel "beta 0.9"
-    close $channel
-    failure [run noise_sum.tcl -file $path] {*line 6 is not 'name = value'*}
+test noise_sum-2.5 {value that is not a number} -body {
+    failure [sum [terms cs_f 1p] [hold_noise] [track_noise] [groups]] {*cs_f = '1p' is not a finite number*}
 } -result ok
 
 test noise_sum-2.6 {beta of zero} -body {
-    failure [run noise_sum.tcl -file [terms beta 0]] {*beta must lie in (0, 1]*}
+    failure [sum [terms beta 0] [hold_noise] [track_noise] [groups]] {*beta must lie in (0, 1]*}
 } -result ok
 
 test noise_sum-2.7 {beta above one} -body {
-    failure [run noise_sum.tcl -file [terms beta 1.5]] {*beta must lie in (0, 1]*}
+    failure [sum [terms beta 1.5] [hold_noise] [track_noise] [groups]] {*beta must lie in (0, 1]*}
 } -result ok
 
-test noise_sum-2.8 {negative noise} -body {
-    failure [run noise_sum.tcl -file [terms hold_onoise_v -80e-6]] {*hold_onoise_v must not be negative*}
+test noise_sum-2.8 {a device in no group} -body {
+    failure [sum [terms] [hold_noise] [track_noise] [groups "first xcore.xota.xm1\nsource rsource\n"]] {*device xcore.xcomp.xrd falls in no noise group*}
 } -result ok
 
-test noise_sum-2.9 {missing option} -body {
-    failure [run noise_sum.tcl] {*missing option -file*}
+test noise_sum-2.9 {devices that do not add up to the total} -body {
+    failure [sum [terms] [hold_noise v(onoise_total) 100e-6] [track_noise] [groups]] {*the devices add up to 5.831e-05 V rms, the total is 0.0001 V rms*}
+} -result ok
+
+test noise_sum-2.10 {a listed resistor without noise} -body {
+    set hold [hold_noise v(onoise_total) 30e-6 v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 0 v(onoise_total_r.xcore.xcomp.xrd.x0.rhead) 0]
+    set track [track_noise v(onoise_total) 40e-6 v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 0]
+    failure [sum [terms] $hold $track [groups] -resistors xcore.xcomp.xrd] {*resistor xcore.xcomp.xrd makes no noise in hold*}
+} -result ok
+
+test noise_sum-2.11 {a listed resistor that is not there} -body {
+    failure [sum [terms] [hold_noise] [track_noise] [groups] -resistors xbias.xrq] {*resistor xbias.xrq is not in the hold noise*}
+} -result ok
+
+test noise_sum-2.12 {a plot that is not integrated noise} -body {
+    failure [sum [terms] [raw {v(onoise_total) 1e-6} "Noise Spectral Density Curves"] [track_noise] [groups]] {*is not an integrated noise plot*}
+} -result ok
+
+test noise_sum-2.13 {values cut short} -body {
+    set path [hold_noise]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set cut [scratch [string range $text 0 [string last "\t" [string trimright $text]]]]
+    failure [sum [terms] $cut [track_noise] [groups]] {*expected a point index and 8 values*}
+} -result ok
+
+test noise_sum-2.14 {a value that is not a number} -body {
+    failure [sum [terms] [hold_noise v(onoise_total_rsource) nan] [track_noise] [groups]] {*v(onoise_total_rsource) = 'nan' is not a finite noise voltage*}
+} -result ok
+
+test noise_sum-2.15 {a garbled group line} -body {
+    failure [sum [terms] [hold_noise] [track_noise] [groups "first\n"]] {*line 1 is not 'group pattern ...'*}
+} -result ok
+
+test noise_sum-2.16 {noise without device contributions} -body {
+    failure [sum [terms] [raw {v(onoise_total) 1e-6}] [track_noise] [groups]] {*lists no device contributions*}
+} -result ok
+
+test noise_sum-2.17 {missing option} -body {
+    failure [run noise_sum.tcl -file [terms]] {*missing option -hold*}
 } -result ok
 
 foreach path $scratchFiles {

@@ -1,15 +1,19 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
-proc read_terms {path} {
+proc slurp_file {path what} {
     if {![file isfile $path]} {
-        error "no noise terms file $path"
+        error "no $what file $path"
     }
     if {[catch {open $path r} channel]} {
         error "cannot read $path: $channel"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
 
+proc read_terms {path} {
+    set text [slurp_file $path "noise terms"]
     set terms [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -31,18 +35,161 @@ proc read_terms {path} {
     return $terms
 }
 
+# integrated noise plot written by ngspice as an ascii raw file
+proc read_raw {path} {
+    set lines [split [slurp_file $path "integrated noise"] \n]
+    set count -1
+    set points -1
+    set plot ""
+    set index 0
+    foreach line $lines {
+        incr index
+        if {[regexp {^Plotname:\s*(.*)$} $line -> plot]} {
+            continue
+        }
+        regexp {^No\. Variables:\s*(\d+)} $line -> count
+        regexp {^No\. Points:\s*(\d+)} $line -> points
+        if {$line eq "Variables:"} {
+            break
+        }
+    }
+    if {[string trim $plot] ne "Integrated Noise"} {
+        error "$path is not an integrated noise plot (plot '[string trim $plot]')"
+    }
+    if {$count < 1 || $points != 1} {
+        error "$path must hold one point of at least one variable, header gives $count variables and $points points"
+    }
+
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        incr index
+        if {[llength $fields] < 2 || [lindex $fields 0] != $k} {
+            error "$path: variable line [expr {$k + 1}] is garbled: [lindex $lines $index-1]"
+        }
+        lappend names [lindex $fields 1]
+    }
+    if {[string trim [lindex $lines $index]] ne "Values:"} {
+        error "$path: no Values section after $count variables"
+    }
+    set fields [regexp -all -inline {\S+} [join [lrange $lines $index+1 end] " "]]
+    if {[llength $fields] != $count + 1 || [lindex $fields 0] ne "0"} {
+        error "$path: expected a point index and $count values, found [llength $fields] fields"
+    }
+    set values [dict create]
+    foreach name $names value [lrange $fields 1 end] {
+        if {![waveform::finite $value] || $value < 0} {
+            error "$path: $name = '$value' is not a finite noise voltage"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+# one rms voltage for each noisy device, kit poly resistors with head and body summed
+proc device_noise {values path} {
+    if {![dict exists $values v(onoise_total)]} {
+        error "$path has no v(onoise_total)"
+    }
+    set devices [dict create]
+    dict for {name value} $values {
+        if {[regexp {^v\(onoise_total\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+\)$} $name -> device]} {
+        } elseif {[regexp {^v\(onoise_total_r\.(.+)\.x0\.r(?:body|head)\)$} $name -> device]} {
+        } elseif {[regexp {^v\(onoise_total_(r[a-z0-9_]+)\)$} $name -> device] && ![string match *_thermal $device] && ![string match *_1overf $device]} {
+        } else {
+            continue
+        }
+        if {![dict exists $devices $device]} {
+            dict set devices $device 0.0
+        }
+        dict set devices $device [expr {[dict get $devices $device] + $value ** 2}]
+    }
+    if {![dict size $devices]} {
+        error "$path lists no device contributions (run noise with a points-per-summary argument)"
+    }
+    return [list [dict get $values v(onoise_total)] $devices]
+}
+
+proc read_groups {path} {
+    set groups {}
+    set number 0
+    foreach line [split [slurp_file $path "noise groups"] \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $fields 0]]} {
+            error "$path line $number is not 'group pattern ...': $line"
+        }
+        if {[dict exists $groups [lindex $fields 0]]} {
+            error "$path line $number gives group [lindex $fields 0] a second time"
+        }
+        dict set groups [lindex $fields 0] [lrange $fields 1 end]
+    }
+    if {![dict size $groups]} {
+        error "$path defines no group"
+    }
+    return $groups
+}
+
+# mean-square voltage of every group, first matching group wins
+proc group_noise {devices groups path} {
+    set sums [dict create]
+    dict for {group patterns} $groups {
+        dict set sums $group 0.0
+    }
+    dict for {device square} $devices {
+        set home ""
+        dict for {group patterns} $groups {
+            foreach pattern $patterns {
+                if {[string match $pattern $device]} {
+                    set home $group
+                    break
+                }
+            }
+            if {$home ne ""} {
+                break
+            }
+        }
+        if {$home eq ""} {
+            if {$square > 0} {
+                error "$path: device $device falls in no noise group"
+            }
+            continue
+        }
+        dict set sums $home [expr {[dict get $sums $home] + $square}]
+    }
+    return $sums
+}
+
+proc phase_noise {path groups} {
+    lassign [device_noise [read_raw $path] $path] total devices
+    set sums [group_noise $devices $groups $path]
+    set grouped 0.0
+    dict for {group square} $sums {
+        set grouped [expr {$grouped + $square}]
+    }
+    if {abs(sqrt($grouped) - $total) > 0.01 * $total} {
+        error [format "%s: the devices add up to %.4g V rms, the total is %.4g V rms" $path [expr {sqrt($grouped)}] $total]
+    }
+    return [list $total $sums $devices]
+}
+
 proc noise_sum {arguments} {
-    set options [waveform::options $arguments {-file {}}]
-    waveform::require $options -file
+    set options [waveform::options $arguments {
+        -file {} -hold {} -track {} -groups {} -resistors {}
+    }]
+    waveform::require $options -file -hold -track -groups
     set path [dict get $options -file]
     set terms [read_terms $path]
-    foreach name {hold_onoise_v track_onoise_v beta cs_f temp_c} {
+    foreach name {beta cs_f temp_c} {
         if {![dict exists $terms $name]} {
             error "$path has no $name"
         }
         set $name [dict get $terms $name]
     }
-
     if {$beta <= 0 || $beta > 1} {
         error "beta must lie in (0, 1], got $beta"
     }
@@ -52,22 +199,41 @@ proc noise_sum {arguments} {
     if {$temp_c <= -273.15} {
         error "temp_c $temp_c is at or below absolute zero"
     }
-    foreach name {hold_onoise_v track_onoise_v} {
-        if {[set $name] < 0} {
-            error "$name must not be negative, got [set $name]"
-        }
-    }
+
+    set groups [read_groups [dict get $options -groups]]
+    lassign [phase_noise [dict get $options -hold] $groups] hold holdSums holdDevices
+    lassign [phase_noise [dict get $options -track] $groups] track trackSums trackDevices
 
     set boltzmann 1.380649e-23
     set kelvin [expr {$temp_c + 273.15}]
     set ktc [expr {1e6 * sqrt($boltzmann * $kelvin / ($beta * $cs_f))}]
-    set hold [expr {1e6 * $hold_onoise_v}]
+    set figures [list beta $beta ktc_uv $ktc]
 
-    # noise sampled on the input plate reaches the output divided by beta
-    set track [expr {1e6 * $track_onoise_v / $beta}]
+    # noise sampled on plate B in track reaches the output divided by beta
+    dict for {group square} $holdSums {
+        lappend figures ${group}_hold_uv [expr {1e6 * sqrt($square)}]
+    }
+    dict for {group square} $trackSums {
+        lappend figures ${group}_track_uv [expr {1e6 * sqrt($square) / $beta}]
+    }
 
-    set total [expr {sqrt($ktc**2 + $hold**2 + $track**2)}]
-    return [list ktc_uv $ktc hold_uv $hold track_uv $track out_noise_uv $total]
+    # ngspice drops the noise of some poly resistors, so each listed one must show some
+    foreach resistor [dict get $options -resistors] {
+        if {![dict exists $holdDevices $resistor]} {
+            error "resistor $resistor is not in the hold noise"
+        }
+        set level [expr {1e6 * sqrt([dict get $holdDevices $resistor])}]
+        if {$level <= 0} {
+            error "resistor $resistor makes no noise in hold"
+        }
+        lappend figures [string map {. _} $resistor]_hold_uv $level
+    }
+
+    set holdUv [expr {1e6 * $hold}]
+    set trackUv [expr {1e6 * $track / $beta}]
+    set total [expr {sqrt($ktc ** 2 + $holdUv ** 2 + $trackUv ** 2)}]
+    lappend figures hold_uv $holdUv track_uv $trackUv out_noise_uv $total
+    return $figures
 }
 
 waveform::main {noise_sum $argv}
