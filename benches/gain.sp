@@ -57,7 +57,7 @@ let first_path = mag(v(xcore.n1) / (v(vref) - v(inn)))
 let second_path = mag(v(vout) / v(xcore.n1))
 let first = db(first_path[0])
 let second = db(second_path[0])
-set first_stage_db = "$&first"
+set a1_db = "$&first"
 set second_stage_db = "$&second"
 
 * pole and zero with the plate passive again, as in hold
@@ -100,7 +100,7 @@ set gain_1v3_db = "$&gain_high"
 
 echo gain_db = $gain_db
 echo gain_1v3_db = $gain_1v3_db
-echo first_stage_db = $first_stage_db
+echo a1_db = $a1_db
 echo second_stage_db = $second_stage_db
 echo k_pct = $k_pct
 echo tau_out_ns = $tau_out_ns

@@ -147,131 +147,135 @@ C {devices/lab_pin.sym} 1800 0 2 0 {name=l102 lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -30 0 0 {name=Cc_20 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -60 2 0 {name=l103 lab=n1}
 C {devices/lab_pin.sym} 1900 0 2 0 {name=l104 lab=z}
-T {Rz, about 1/gm6c, cancels the Miller zero} 2060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -30 0 0 {name=Rz L=6 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {Rz, two units in parallel, about 1/gm6c, cancels the Miller zero} 2060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -30 0 0 {name=Rz_1 L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -60 2 0 {name=l105 lab=z}
 C {devices/lab_pin.sym} 2100 0 2 0 {name=l106 lab=c}
 C {devices/lab_pin.sym} 2080 -30 0 0 {name=l107 lab=vss}
-T {Rd, 3 kOhm, damps any c to vout difference} 2260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2300 -30 0 0 {name=Rd L=12 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2300 -60 2 0 {name=l108 lab=c}
-C {devices/lab_pin.sym} 2300 0 2 0 {name=l109 lab=out}
-C {devices/lab_pin.sym} 2280 -30 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2200 -30 0 0 {name=Rz_2 L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -60 2 0 {name=l108 lab=z}
+C {devices/lab_pin.sym} 2200 0 2 0 {name=l109 lab=c}
+C {devices/lab_pin.sym} 2180 -30 0 0 {name=l110 lab=vss}
+T {Rd, 3 kOhm, damps any c to vout difference} 2360 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2400 -30 0 0 {name=Rd L=12 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -60 2 0 {name=l111 lab=c}
+C {devices/lab_pin.sym} 2400 0 2 0 {name=l112 lab=out}
+C {devices/lab_pin.sym} 2380 -30 0 0 {name=l113 lab=vss}
 T {replica Cs, ten MIM units, Cs/N} -40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 570 0 0 {name=Csr_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 540 2 0 {name=l111 lab=br}
-C {devices/lab_pin.sym} 0 600 2 0 {name=l112 lab=ar}
+C {devices/lab_pin.sym} 0 540 2 0 {name=l114 lab=br}
+C {devices/lab_pin.sym} 0 600 2 0 {name=l115 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 570 0 0 {name=Csr_2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 540 2 0 {name=l113 lab=br}
-C {devices/lab_pin.sym} 100 600 2 0 {name=l114 lab=ar}
+C {devices/lab_pin.sym} 100 540 2 0 {name=l116 lab=br}
+C {devices/lab_pin.sym} 100 600 2 0 {name=l117 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 570 0 0 {name=Csr_3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 540 2 0 {name=l115 lab=br}
-C {devices/lab_pin.sym} 200 600 2 0 {name=l116 lab=ar}
+C {devices/lab_pin.sym} 200 540 2 0 {name=l118 lab=br}
+C {devices/lab_pin.sym} 200 600 2 0 {name=l119 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 570 0 0 {name=Csr_4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 540 2 0 {name=l117 lab=br}
-C {devices/lab_pin.sym} 300 600 2 0 {name=l118 lab=ar}
+C {devices/lab_pin.sym} 300 540 2 0 {name=l120 lab=br}
+C {devices/lab_pin.sym} 300 600 2 0 {name=l121 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 570 0 0 {name=Csr_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 540 2 0 {name=l119 lab=br}
-C {devices/lab_pin.sym} 400 600 2 0 {name=l120 lab=ar}
+C {devices/lab_pin.sym} 400 540 2 0 {name=l122 lab=br}
+C {devices/lab_pin.sym} 400 600 2 0 {name=l123 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 570 0 0 {name=Csr_6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 540 2 0 {name=l121 lab=br}
-C {devices/lab_pin.sym} 500 600 2 0 {name=l122 lab=ar}
+C {devices/lab_pin.sym} 500 540 2 0 {name=l124 lab=br}
+C {devices/lab_pin.sym} 500 600 2 0 {name=l125 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 570 0 0 {name=Csr_7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 540 2 0 {name=l123 lab=br}
-C {devices/lab_pin.sym} 600 600 2 0 {name=l124 lab=ar}
+C {devices/lab_pin.sym} 600 540 2 0 {name=l126 lab=br}
+C {devices/lab_pin.sym} 600 600 2 0 {name=l127 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 570 0 0 {name=Csr_8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 540 2 0 {name=l125 lab=br}
-C {devices/lab_pin.sym} 700 600 2 0 {name=l126 lab=ar}
+C {devices/lab_pin.sym} 700 540 2 0 {name=l128 lab=br}
+C {devices/lab_pin.sym} 700 600 2 0 {name=l129 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 570 0 0 {name=Csr_9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 540 2 0 {name=l127 lab=br}
-C {devices/lab_pin.sym} 800 600 2 0 {name=l128 lab=ar}
+C {devices/lab_pin.sym} 800 540 2 0 {name=l130 lab=br}
+C {devices/lab_pin.sym} 800 600 2 0 {name=l131 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 570 0 0 {name=Csr_10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 540 2 0 {name=l129 lab=br}
-C {devices/lab_pin.sym} 900 600 2 0 {name=l130 lab=ar}
+C {devices/lab_pin.sym} 900 540 2 0 {name=l132 lab=br}
+C {devices/lab_pin.sym} 900 600 2 0 {name=l133 lab=ar}
 T {S1r, two copies of S1} -40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1rn_1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l131 lab=p1}
-C {devices/lab_pin.sym} 20 770 2 0 {name=l132 lab=vin}
-C {devices/lab_pin.sym} 20 830 2 0 {name=l133 lab=ar}
-C {devices/lab_pin.sym} 20 800 2 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l134 lab=p1}
+C {devices/lab_pin.sym} 20 770 2 0 {name=l135 lab=vin}
+C {devices/lab_pin.sym} 20 830 2 0 {name=l136 lab=ar}
+C {devices/lab_pin.sym} 20 800 2 0 {name=l137 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M1rp_1 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l135 lab=p1b}
-C {devices/lab_pin.sym} 220 770 2 0 {name=l136 lab=vin}
-C {devices/lab_pin.sym} 220 830 2 0 {name=l137 lab=ar}
-C {devices/lab_pin.sym} 220 800 2 0 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l138 lab=p1b}
+C {devices/lab_pin.sym} 220 770 2 0 {name=l139 lab=vin}
+C {devices/lab_pin.sym} 220 830 2 0 {name=l140 lab=ar}
+C {devices/lab_pin.sym} 220 800 2 0 {name=l141 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=M1rn_2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l139 lab=p1}
-C {devices/lab_pin.sym} 420 770 2 0 {name=l140 lab=vin}
-C {devices/lab_pin.sym} 420 830 2 0 {name=l141 lab=ar}
-C {devices/lab_pin.sym} 420 800 2 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l142 lab=p1}
+C {devices/lab_pin.sym} 420 770 2 0 {name=l143 lab=vin}
+C {devices/lab_pin.sym} 420 830 2 0 {name=l144 lab=ar}
+C {devices/lab_pin.sym} 420 800 2 0 {name=l145 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=M1rp_2 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l143 lab=p1b}
-C {devices/lab_pin.sym} 620 770 2 0 {name=l144 lab=vin}
-C {devices/lab_pin.sym} 620 830 2 0 {name=l145 lab=ar}
-C {devices/lab_pin.sym} 620 800 2 0 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l146 lab=p1b}
+C {devices/lab_pin.sym} 620 770 2 0 {name=l147 lab=vin}
+C {devices/lab_pin.sym} 620 830 2 0 {name=l148 lab=ar}
+C {devices/lab_pin.sym} 620 800 2 0 {name=l149 lab=vdd}
 T {S3r, two copies of S3} -40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3rn_1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l147 lab=p2}
-C {devices/lab_pin.sym} 20 970 2 0 {name=l148 lab=ar}
-C {devices/lab_pin.sym} 20 1030 2 0 {name=l149 lab=c}
-C {devices/lab_pin.sym} 20 1000 2 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l150 lab=p2}
+C {devices/lab_pin.sym} 20 970 2 0 {name=l151 lab=ar}
+C {devices/lab_pin.sym} 20 1030 2 0 {name=l152 lab=c}
+C {devices/lab_pin.sym} 20 1000 2 0 {name=l153 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M3rp_1 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l151 lab=p2b}
-C {devices/lab_pin.sym} 220 970 2 0 {name=l152 lab=ar}
-C {devices/lab_pin.sym} 220 1030 2 0 {name=l153 lab=c}
-C {devices/lab_pin.sym} 220 1000 2 0 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l154 lab=p2b}
+C {devices/lab_pin.sym} 220 970 2 0 {name=l155 lab=ar}
+C {devices/lab_pin.sym} 220 1030 2 0 {name=l156 lab=c}
+C {devices/lab_pin.sym} 220 1000 2 0 {name=l157 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M3rn_2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l155 lab=p2}
-C {devices/lab_pin.sym} 420 970 2 0 {name=l156 lab=ar}
-C {devices/lab_pin.sym} 420 1030 2 0 {name=l157 lab=c}
-C {devices/lab_pin.sym} 420 1000 2 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l158 lab=p2}
+C {devices/lab_pin.sym} 420 970 2 0 {name=l159 lab=ar}
+C {devices/lab_pin.sym} 420 1030 2 0 {name=l160 lab=c}
+C {devices/lab_pin.sym} 420 1000 2 0 {name=l161 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M3rp_2 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l159 lab=p2b}
-C {devices/lab_pin.sym} 620 970 2 0 {name=l160 lab=ar}
-C {devices/lab_pin.sym} 620 1030 2 0 {name=l161 lab=c}
-C {devices/lab_pin.sym} 620 1000 2 0 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l162 lab=p2b}
+C {devices/lab_pin.sym} 620 970 2 0 {name=l163 lab=ar}
+C {devices/lab_pin.sym} 620 1030 2 0 {name=l164 lab=c}
+C {devices/lab_pin.sym} 620 1000 2 0 {name=l165 lab=vdd}
 T {S2r, two copies of S2} -40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M2rn_1 L=0.15 W=2.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l163 lab=p1a}
-C {devices/lab_pin.sym} 20 1170 2 0 {name=l164 lab=br}
-C {devices/lab_pin.sym} 20 1230 2 0 {name=l165 lab=c}
-C {devices/lab_pin.sym} 20 1200 2 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l166 lab=p1a}
+C {devices/lab_pin.sym} 20 1170 2 0 {name=l167 lab=br}
+C {devices/lab_pin.sym} 20 1230 2 0 {name=l168 lab=c}
+C {devices/lab_pin.sym} 20 1200 2 0 {name=l169 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=M2rp_1 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l167 lab=p1ab}
-C {devices/lab_pin.sym} 220 1170 2 0 {name=l168 lab=br}
-C {devices/lab_pin.sym} 220 1230 2 0 {name=l169 lab=c}
-C {devices/lab_pin.sym} 220 1200 2 0 {name=l170 lab=vdd}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l170 lab=p1ab}
+C {devices/lab_pin.sym} 220 1170 2 0 {name=l171 lab=br}
+C {devices/lab_pin.sym} 220 1230 2 0 {name=l172 lab=c}
+C {devices/lab_pin.sym} 220 1200 2 0 {name=l173 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=M2rn_2 L=0.15 W=2.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l171 lab=p1a}
-C {devices/lab_pin.sym} 420 1170 2 0 {name=l172 lab=br}
-C {devices/lab_pin.sym} 420 1230 2 0 {name=l173 lab=c}
-C {devices/lab_pin.sym} 420 1200 2 0 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l174 lab=p1a}
+C {devices/lab_pin.sym} 420 1170 2 0 {name=l175 lab=br}
+C {devices/lab_pin.sym} 420 1230 2 0 {name=l176 lab=c}
+C {devices/lab_pin.sym} 420 1200 2 0 {name=l177 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=M2rp_2 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l175 lab=p1ab}
-C {devices/lab_pin.sym} 620 1170 2 0 {name=l176 lab=br}
-C {devices/lab_pin.sym} 620 1230 2 0 {name=l177 lab=c}
-C {devices/lab_pin.sym} 620 1200 2 0 {name=l178 lab=vdd}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l178 lab=p1ab}
+C {devices/lab_pin.sym} 620 1170 2 0 {name=l179 lab=br}
+C {devices/lab_pin.sym} 620 1230 2 0 {name=l180 lab=c}
+C {devices/lab_pin.sym} 620 1200 2 0 {name=l181 lab=vdd}
 T {C_B copy, two gate units on plate B prime} -40 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MBr_1 L=0.5 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l179 lab=br}
-C {devices/lab_pin.sym} 20 1370 2 0 {name=l180 lab=vdd}
-C {devices/lab_pin.sym} 20 1430 2 0 {name=l181 lab=vdd}
-C {devices/lab_pin.sym} 20 1400 2 0 {name=l182 lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l182 lab=br}
+C {devices/lab_pin.sym} 20 1370 2 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 20 1430 2 0 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 2 0 {name=l185 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MBr_2 L=0.5 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l183 lab=br}
-C {devices/lab_pin.sym} 220 1370 2 0 {name=l184 lab=vdd}
-C {devices/lab_pin.sym} 220 1430 2 0 {name=l185 lab=vdd}
-C {devices/lab_pin.sym} 220 1400 2 0 {name=l186 lab=vdd}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l186 lab=br}
+C {devices/lab_pin.sym} 220 1370 2 0 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 220 1430 2 0 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 220 1400 2 0 {name=l189 lab=vdd}
 T {estimated wiring until layout, c as vout, plates twice the sampler} 1960 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 560 0 0 {name=Cwire_c value=20f}
-C {devices/lab_pin.sym} 2000 530 2 0 {name=l187 lab=c}
-C {devices/lab_pin.sym} 2000 590 2 0 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 2000 530 2 0 {name=l190 lab=c}
+C {devices/lab_pin.sym} 2000 590 2 0 {name=l191 lab=vss}
 C {devices/capa.sym} 2100 560 0 0 {name=Cwire_ar value=30f}
-C {devices/lab_pin.sym} 2100 530 2 0 {name=l189 lab=ar}
-C {devices/lab_pin.sym} 2100 590 2 0 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 2100 530 2 0 {name=l192 lab=ar}
+C {devices/lab_pin.sym} 2100 590 2 0 {name=l193 lab=vss}
 C {devices/capa.sym} 2200 560 0 0 {name=Cwire_br value=10f}
-C {devices/lab_pin.sym} 2200 530 2 0 {name=l191 lab=br}
-C {devices/lab_pin.sym} 2200 590 2 0 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 2200 530 2 0 {name=l194 lab=br}
+C {devices/lab_pin.sym} 2200 590 2 0 {name=l195 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=n1}
 C {devices/iopin.sym} -300 -470 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -300 -440 0 0 {name=p3 lab=vin}
