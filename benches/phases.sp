@@ -16,13 +16,27 @@ ven en 0 pwl(0 0 5n 0 5.1n {vdd})
 
 xdut clk en p1 p1b p1a p1ab p2 p2b vdd_phase 0 phase_gen
 
-* estimated switch-gate and wiring load of every phase line
-cp1 p1 0 150f
-cp1b p1b 0 150f
-cp1a p1a 0 150f
-cp1ab p1ab 0 150f
-cp2 p2 0 150f
-cp2b p2b 0 150f
+* estimated load of every phase line, plain capacitors until layout
+* three times the on-state gate capacitance of the main switch at ff_hot, for the main
+* sampler and the replica at twice its size, plus 60 fF for about 400 um of wiring
+
+* S1 nmos 100/0.15, 146 fF
+cp1 p1 0 500f
+
+* S1 pmos 400/0.35, 1095 fF
+cp1b p1b 0 3.35p
+
+* S2 nmos 2.2/0.15, 3.2 fF
+cp1a p1a 0 70f
+
+* S2 pmos 0.42/0.35, 1.2 fF
+cp1ab p1ab 0 64f
+
+* S3 nmos 40/0.15, 58 fF
+cp2 p2 0 234f
+
+* S3 pmos 80/0.35, 219 fF
+cp2b p2b 0 717f
 
 .control
 set num_threads=1

@@ -46,3 +46,15 @@ On-resistance probe
 
 Quoting in post steps
    A post step names columns such as v(vout), which the shell reads as a subshell. The columns are quoted in signoff/track_hold.toml.
+
+Switches and phase lines
+------------------------
+
+Phase timing with the wider switches
+   With S1 widened to 100/400 and S3 to 40/80 and each phase line loaded by three times its main switch gates, the old drivers missed two rows: phases.delay_max_ns was 6.88 ns at tt and 10.44 ns at ss_cold, and phases.nonoverlap_fall_max_ns 5.0 to 8.0 ns, because p1b carries 3.35 pF and its complement lagged p1 by 2.9 ns. The p1 and p2 drivers were scaled to their loads, and each complement now passes three tapered inverters while its phase passes the matching pass gate and two inverters. Every phases row is met at the four corners (delay 2.22 to 4.10 ns, complement skew at most 0.11 ns). The generator's average current rose to 46 to 62 uA, against 20 uA in the current budget, since the lines alone take about 44 uA at 5 MS/s.
+
+Settling with the wider switches
+   With the new S1 and S3 the whole-circuit step gave 121.8 ns at tt and 95.1 ns at ss_hot, and the tail at 80 ns was 1.95 mV at tt. Plate A now holds about 0.3 pF, whose charge reaches vout when S3 closes but not c, and the difference decays with the 50 to 60 ns doublet of the comp stage without Rd. Copying the main S1 and S3 sizes into S1r and S3r did not help (129.9 ns at tt). The replica's copy of plate B's load is still sized for about 30 fF, where the switches deck measures C_B at 0.41 to 0.45 pF. In a trial run outside the benches, with an ideal 3 kOhm Rd from c to vout and an ideal 350 Ohm Rz in series with Cc, the same step gave 50.8 ns at tt and 60.5 ns at ss_hot. The kit resistors Rd and Rz and the replica at the new ratio must repeat this.
+
+ADC's switch on vout
+   The step and sample decks with the ADC's switch (step_adc, sample_adc) miss in this revision for the same doublet: step_adc.settle_ns 116.4 ns at ss_hot, sample_adc.held_error_mv 10.4 mV at tt and 14.1 mV at ss_hot, worst on the 0.5 V sample after a 1.3 V hold. The capacitance of the switch itself sits on vout and is not matched at c, so the overshoot grows with the switch: in the trial with ideal Rd and Rz, a 60/120 transmission gate gave 2.13% and a 180/360 gate 5.17%, against 0.73% with no switch. The bench switch is therefore 20/40 (about 0.2 kOhm at tt), which in that trial gave 52.9 ns and 1.26% at tt, 63.5 ns and 1.23% at ss_hot, and held errors of 1.95 mV at tt and 1.68 mV at ss_hot.

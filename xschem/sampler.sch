@@ -38,31 +38,32 @@ T {unit cell, one fifth of cs} 780 -125 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -210 0 0 {name=l9 lab=inn}
 C {devices/lab_pin.sym} 800 -150 0 0 {name=l10 lab=a}
 T {s1 vin to a, p1} -60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS1N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS1N L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=p1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l12 lab=vin}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l13 lab=a}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l12 lab=a}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l13 lab=vin}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l14 lab=vss}
-T {min l, low-end ron, 2.2k worst with the pfet} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1P L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {with the pfet, ron change under 70 ohm at ss_cold} -40 45 0 0 0.2 0.2 {}
+T {plate a on the drain, fewer strips} -40 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1P L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=p1b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l16 lab=vin}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=a}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l18 lab=vdd}
-T {lvt min l, width sets the mid-range worst ron} 360 45 0 0 0.2 0.2 {}
+T {4x the nfet, mid-range ron peak} 360 45 0 0 0.2 0.2 {}
 T {s3 a to out, p2} -60 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MS3N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MS3N L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=p2}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l20 lab=a}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 lab=out}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l22 lab=vss}
-T {as s1, passes the same 0.5 to 1.3 v} -40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MS3P L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {sized from the s3 pole, 265 ps} -40 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MS3P L=0.35 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l23 lab=p2b}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=a}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l25 lab=out}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=out}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l25 lab=a}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l26 lab=vdd}
-T {as s1, passes the same 0.5 to 1.3 v} 360 245 0 0 0.2 0.2 {}
+T {2x the nfet, s3 pole, plate a on the drain} 360 245 0 0 0.2 0.2 {}
 T {s2 inn to out, p1a} -60 330 0 0 0.2 0.2 {}
 T {lvt, 2.2 um where nfet_01v8 needs 3 um, less junction on plate b} -60 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MS2N L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
