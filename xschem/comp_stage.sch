@@ -192,47 +192,47 @@ C {devices/lab_pin.sym} 800 600 2 0 {name=l131 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 570 0 0 {name=Csr_10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 540 2 0 {name=l132 lab=br}
 C {devices/lab_pin.sym} 900 600 2 0 {name=l133 lab=ar}
-T {S1r, two copies of S1} -40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1rn_1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {S1r, two copies of S1, plate A prime on the drains} -40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1rn_1 L=0.15 W=100 nf=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l134 lab=p1}
-C {devices/lab_pin.sym} 20 770 2 0 {name=l135 lab=vin}
-C {devices/lab_pin.sym} 20 830 2 0 {name=l136 lab=ar}
+C {devices/lab_pin.sym} 20 770 2 0 {name=l135 lab=ar}
+C {devices/lab_pin.sym} 20 830 2 0 {name=l136 lab=vin}
 C {devices/lab_pin.sym} 20 800 2 0 {name=l137 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M1rp_1 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M1rp_1 L=0.35 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l138 lab=p1b}
 C {devices/lab_pin.sym} 220 770 2 0 {name=l139 lab=vin}
 C {devices/lab_pin.sym} 220 830 2 0 {name=l140 lab=ar}
 C {devices/lab_pin.sym} 220 800 2 0 {name=l141 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=M1rn_2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=M1rn_2 L=0.15 W=100 nf=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l142 lab=p1}
-C {devices/lab_pin.sym} 420 770 2 0 {name=l143 lab=vin}
-C {devices/lab_pin.sym} 420 830 2 0 {name=l144 lab=ar}
+C {devices/lab_pin.sym} 420 770 2 0 {name=l143 lab=ar}
+C {devices/lab_pin.sym} 420 830 2 0 {name=l144 lab=vin}
 C {devices/lab_pin.sym} 420 800 2 0 {name=l145 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=M1rp_2 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=M1rp_2 L=0.35 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l146 lab=p1b}
 C {devices/lab_pin.sym} 620 770 2 0 {name=l147 lab=vin}
 C {devices/lab_pin.sym} 620 830 2 0 {name=l148 lab=ar}
 C {devices/lab_pin.sym} 620 800 2 0 {name=l149 lab=vdd}
-T {S3r, two copies of S3} -40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3rn_1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {S3r, two copies of S3, plate A prime on the drains} -40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3rn_1 L=0.15 W=40 nf=8 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l150 lab=p2}
 C {devices/lab_pin.sym} 20 970 2 0 {name=l151 lab=ar}
 C {devices/lab_pin.sym} 20 1030 2 0 {name=l152 lab=c}
 C {devices/lab_pin.sym} 20 1000 2 0 {name=l153 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M3rp_1 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M3rp_1 L=0.35 W=80 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l154 lab=p2b}
-C {devices/lab_pin.sym} 220 970 2 0 {name=l155 lab=ar}
-C {devices/lab_pin.sym} 220 1030 2 0 {name=l156 lab=c}
+C {devices/lab_pin.sym} 220 970 2 0 {name=l155 lab=c}
+C {devices/lab_pin.sym} 220 1030 2 0 {name=l156 lab=ar}
 C {devices/lab_pin.sym} 220 1000 2 0 {name=l157 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M3rn_2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M3rn_2 L=0.15 W=40 nf=8 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l158 lab=p2}
 C {devices/lab_pin.sym} 420 970 2 0 {name=l159 lab=ar}
 C {devices/lab_pin.sym} 420 1030 2 0 {name=l160 lab=c}
 C {devices/lab_pin.sym} 420 1000 2 0 {name=l161 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M3rp_2 L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M3rp_2 L=0.35 W=80 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l162 lab=p2b}
-C {devices/lab_pin.sym} 620 970 2 0 {name=l163 lab=ar}
-C {devices/lab_pin.sym} 620 1030 2 0 {name=l164 lab=c}
+C {devices/lab_pin.sym} 620 970 2 0 {name=l163 lab=c}
+C {devices/lab_pin.sym} 620 1030 2 0 {name=l164 lab=ar}
 C {devices/lab_pin.sym} 620 1000 2 0 {name=l165 lab=vdd}
 T {S2r, two copies of S2} -40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M2rn_1 L=0.15 W=2.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -256,12 +256,12 @@ C {devices/lab_pin.sym} 620 1170 2 0 {name=l179 lab=br}
 C {devices/lab_pin.sym} 620 1230 2 0 {name=l180 lab=c}
 C {devices/lab_pin.sym} 620 1200 2 0 {name=l181 lab=vdd}
 T {C_B copy, two gate units on plate B prime} -40 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MBr_1 L=0.5 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MBr_1 L=1 W=6 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l182 lab=br}
 C {devices/lab_pin.sym} 20 1370 2 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 20 1430 2 0 {name=l184 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 2 0 {name=l185 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MBr_2 L=0.5 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MBr_2 L=1 W=6 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l186 lab=br}
 C {devices/lab_pin.sym} 220 1370 2 0 {name=l187 lab=vdd}
 C {devices/lab_pin.sym} 220 1430 2 0 {name=l188 lab=vdd}
