@@ -15,7 +15,29 @@ DC gain at ff_hot
    The first whole run gave 55.6 dB at ff_hot. M1 had little V_SD left, because the tail sits at vref plus V_SG1 and n1 at V_GS6, and M4 was near triode. M1 and M2 went to L = 2 (W = 80), the mirror to lvt and vbnc was raised, which gave 63.1 dB, and with M5, M7 and M7c at L = 1 it was 65.5 dB. The gain bench at ff_hot still gave only 30.4 dB for the first stage, and its operating point showed M1 at 0.45 V V_SD against a saturation voltage of 0.30 V. Widening M6 and M6c from 6 um to 8 um a unit lowers n1, and the gain at ff_hot is now 67.5 dB.
 
 Noise at 85 C
-   The first whole run estimated 342 to 451 uV, and the sizes since have left it between 394 and 494 uV over the corners (440 uV at tt now). A per-device run of the noise deck at tt shows the output and comp stages in front (M6 164 uV, M6c 158 uV, M7 109 uV, M7c 105 uV), then the bias input device MI1 (119 uV) and the mirror (M3, M4 about 84 uV each). The plan's budget counted only the first stage, and the lvt mirror puts gm3/gm1 near 1.2. No attempt aimed at noise has been made yet.
+   The first circuit estimated 342 to 494 uV over the corners (440 uV at tt), with the output and comp stages in front (M6 164 uV, M6c 158 uV, M7 109 uV, M7c 105 uV of a 340 uV hold total), then the bias input device MI1 (119 uV). The noise bench of that circuit also took beta as 0.97 from a vref that moved the pair's tail, where plate B's own capacitance gives 0.72. The bench now drives vout with an ac current, with vref and vin at ac ground, and prints every term of the plan's table from ngspice's per-device totals. The plan's levers were tried in their order, each with ``signoff sim signoff/track_hold.toml noise --corner tt`` (85 C) on the schematic.
+
+   Attempt 1, a smaller pair and N = 0.5. The pair went to 80/0.5 (beta 0.909), the comp stage to two copies of the output stage with Cc of 4 pF, the tail to 200 uA. The estimate fell from 440 to 311 uV: kT/(beta Cs) 72.7 uV, first stage 91.7 uV in hold and 100.2 uV in track (divided by beta), second stages 152.5 and 145.2 uV, Rd 39.6 and 37.2 uV, bias through vbp 76.8 and 84.1 uV and through vbpc 69.3 and 73.2 uV. The second stages stay in front. M6 and M6c run at a gm/Id of about 16, because n1 must sit low for the cascode (see the first-stage gain below).
+
+   Attempt 2, the bias filter. A 10 kOhm poly resistor between the PMOS master and vbp, with the gates of every PMOS unit as its capacitor (about 40 ns), made the first valid sample after en rising 5 ns before a falling edge -4.05 mV, against the 4 mV of function_typical. At 5 kOhm (about 20 ns) the sequence was met, but the estimate rose to 325.5 uV: the resistor added 38 uV of its own and MI1's share rose. A 40 kOhm and 1 pF filter on the gate of the vbpc sink MNS left MI1 out but added 73.5 uV from its own resistor (329.2 uV) and broke the sequence again (4.11 mV). Neither was kept. A sink of four times the length looked quieter (270 uV), but its current put M1c in triode and the first stage fell to 35.9 dB, so that figure is not a real one.
+
+   Attempt 3, the output stage. M6 and M6c at 4/1 a unit (gm/Id about 7) gave 234 uV at tt and 247 uV at ff_hot, but n1 rose, the cascode lost its headroom and the DC gain fell to 60.2 dB at tt and 52.5 dB at ff_hot, against 66 dB. A tail of 300 uA raised the loop bandwidth and gave 262 uV, with the first stage at 36.8 dB at tt. A mirror of 32/2 gave 274 uV. None was kept.
+
+   The best figure that keeps every other row is 313.6 uV at tt, from attempt 1 with Rz split into two units. The dominant term is the second stages' (159 uV in hold, 151 uV in track): M6 alone gives 120 uV in hold, M7 70 uV and M6c 66 uV. The noise row stays pending with that figure.
+
+First-stage gain with the n1-side cascode
+   The plan asks for A1 of at least 46 dB at every corner from a PMOS cascode M1c on the n1 side. Between the tail (vref plus V_SG1) and n1 (V_GS6) four devices share the room, M1 and M1c above n1 and M4c and M4 below it. M1's own overdrive cancels from the upper budget, which leaves 0.5 V plus the pair's threshold less M6's V_GS, its overdrive and M1c's, about 0.1 V at tt for two margins. With the 80/0.5 pair, M1c of 80/0.5 and the pair's bodies on the tail, A1 was 32 dB at tt, because M1 (gm/gds 6.4) and M1c sat at the edge of saturation. These changes, each run with ``signoff sim`` gain at the four corners, brought it to 47.5 dB at tt, 54.4 dB at ss_cold, 43.8 dB at ss_hot and 37.9 dB at ff_hot:
+
+   - the pair's bodies on vdd, which lifts the tail by about 0.1 V through the body effect (A1 from 34.6 to 38.3 dB at tt);
+   - M6 and M6c at 16/0.5 a unit, which lowers n1 to about 0.6 V;
+   - vbpc from a replica of n1 plus 0.25 V less M1c's V_SG (MNR, Rq, MPR), in place of 10 uA into a fixed resistor, which had put M1c in triode at ff_hot and M1 at ss_hot;
+   - M1c at 160/1, since 320/2 gave 50.0 dB at tt but its gate capacitance on the source node cut the hold PM to 72.5 deg;
+   - a vbnc diode of the cascodes' own type (nfet_01v8, 0.42/0.8), which keeps about 0.25 V across M4 at every corner where the old weak diode squeezed M4c at ff_hot.
+
+   At ff_hot tail minus n1 is 0.50 V against saturation voltages of 0.19 V for M1 and 0.19 V for M1c, so neither has the margin for a high output resistance, and the first_stage_gain row stays pending at ss_hot and ff_hot. With the bodies back on the tail the room at ff_hot is 0.41 V and M1 goes into triode (25.1 dB).
+
+Cascode gate kicked at the hold edge
+   With vbpc from a 10 uA diode, the step overshot by 6.3% at tt and 16.7% with a 300 uA tail, where the first circuit gave 0.05%. When S3 closes, plate B drops to about -0.1 V, M1 turns off and its drain d1 falls, and M1c's gate capacitance pulled vbpc from 0.32 V down to -0.04 V and then up to 0.70 V as M1 came back. The replica branch now carries 50 uA, so that vbpc sees about 1 kOhm, and 1 pF of MIM holds it. The overshoot is 0.04% at tt and 0.14% at ff_hot.
 
 Compensation stage
 ------------------
@@ -24,10 +46,13 @@ Doublet mismatch from the C_B copy
    The copy of plate B's load in the replica sampler was first sized as a full copy of M2's gate (L = 1.5, W = 36), which made k 9.2% at tt. M2's gate is bootstrapped by the tail, so plate B sees only about 30 fF (beta is 0.97 in the noise bench), while the copy, with its source and body on vdd, showed its whole gate. At W = 4 the copy gave k = -0.96%, and at W = 8 (L = 1) k is 0.00% at tt and within 1% at every corner.
 
 Settling at ss_hot
-   The first whole run gave 100.2 ns at ss_hot. With the C_B copy at W = 4 it was 81.3 ns, with a tail of 0.82 mV at 80 ns. With k centred and the wider M6 it is 75.0 ns. The tail is still 0.70 mV at 80 ns, because the doublet's time constant is 50 to 61 ns where the plan allows 30 ns.
+   The first whole run gave 100.2 ns at ss_hot, and after the C_B copy and M6 changes 75.0 ns with a tail of 0.70 mV at 80 ns, from a doublet of 50 to 61 ns. Rd damps the difference between c and vout, and with N = 0.5 the step settles in 42 ns at ss_hot (``signoff sim`` step, no mismatch).
+
+Tail from the cascode bias
+   With the wider S1 the tail at 80 ns was 0.45 mV at ss_hot. The hold edge kicks vbpc through M1c's gate, and vbpc's replica node q recovered through Rq (25 kOhm) in about 50 ns, which moved M1's V_SD and so the pair's offset while vout settled. 1 pF of MIM from q to vss holds the replica level, and the tail is 0.13 mV at ss_hot.
 
 Settling under mismatch
-   The mismatch rows fail at every drawn corner (up to 181.9 ns at ss_hot). c has no DC feedback, so its offset from vout is the comp stage's input offset (M6 to M6c, M7 to M7c) times its own gain of about 35 dB, and the 20 tt seeds of the step bench put c up to 0.31 V from vout. The largest tail at 80 ns (4.9 mV) goes with that largest offset, because the conductances at c no longer match those at vout and k moves (the gain bench's k_pct spans -11% to +5% over its seeds). The first whole run gave up to 217 ns. The whole run before the C_B copy went to W = 8 and M6 to W = 8 gave 197.3 ns at ss_hot with the c offset spanning -428 to +359 mV at three sigma. After those two changes it is 181.9 ns and -383 to +321 mV. Neither change aimed at mismatch, and none that does has been tried yet. The plan's route is more area in M6, M6c, M7 and M7c and a lower R2.
+   The first circuit failed the mismatch rows at every drawn corner (up to 181.9 ns at ss_hot). c had no DC feedback, so its offset from vout was the comp stage's input offset times its own gain of about 35 dB, and the gain bench's k_pct spanned -11% to +5% over its seeds. The fix is Rd from c to vout and Rz in series with Cc, both kit poly resistors. Measured before any other change (N = 1, ``signoff sim`` of gain and step, 20 seeds): the c offset at three sigma went from -373 to +314 mV to -26 to +22 mV at tt, the worst settling under mismatch from 166.5 to 46.4 ns at tt and from 181.9 to 55.3 ns at ss_hot, the worst overshoot under mismatch from 1.25% to 0.30% at tt, and the tail at 80 ns from 0.20 to 0.004 mV at tt and from 0.70 to 0.031 mV at ss_hot. Hold PM moved from 80.8 to 79.5 deg at tt.
 
 Phase generator
 ---------------
@@ -46,6 +71,9 @@ On-resistance probe
 
 Quoting in post steps
    A post step names columns such as v(vout), which the shell reads as a subshell. The columns are quoted in signoff/track_hold.toml.
+
+Netlists with overlapping labels
+   A lab_pin placed on the same point as another pin joins both nets, and xschem then exits with status 10 while still writing a netlist. The Makefile stops on that status. It happened once while the leaves were resized (an output unit placed on a tail unit), and the netlist had joined out and tail.
 
 Ground return split
 -------------------
