@@ -1,0 +1,517 @@
+# device sizes: kind {device W L nf}, W is the whole width of all fingers
+array set size {
+    unit     {pfet_01v8      40    1    4}
+    pair     {pfet_01v8_lvt  80    2    16}
+    cascode  {pfet_01v8_lvt  40    0.5  8}
+    mirror   {nfet_01v8_lvt  12    1    2}
+    mirrorc  {nfet_01v8      8     0.5  2}
+    output   {nfet_01v8_lvt  8     0.4  1}
+    s1n      {nfet_01v8_lvt  6     0.15 1}
+    s1p      {pfet_01v8_lvt  12    0.35 1}
+    s3n      {nfet_01v8_lvt  6     0.15 1}
+    s3p      {pfet_01v8_lvt  12    0.35 1}
+    s2n      {nfet_01v8_lvt  2.2   0.15 1}
+    s2p      {pfet_01v8_lvt  0.42  0.35 1}
+    gatecap  {pfet_01v8_lvt  8     1    1}
+    unitcap  {cap_mim_m3_1   10    10   1}
+    rz       {res_high_po    5.73  2    1}
+    rd       {res_high_po    1.41  13   1}
+}
+
+# input pair units per device, interleaved ABBA
+set pair_units 2
+
+set out build/layout
+file delete -force $out
+file mkdir $out/cells
+snap internal
+
+proc um {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# contact rectangles of a generated cell, read back from its saved view
+proc contacts {cell layers} {
+    global out
+    set found {}
+    set current ""
+    set file [open $out/cells/$cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {[lsearch $layers $current] >= 0 && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend found [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $file
+    return [lsort -integer -index 0 $found]
+}
+
+# one generated cell for each kind, or kind/fingers, with its box and
+# terminals
+proc make {key} {
+    global size cell
+    if {[info exists cell($key)]} return
+    lassign [split $key /] kind fingers
+    lassign $size($kind) device width length count
+    set finger [expr {double($width) / $count}]
+    if {$fingers eq ""} {set fingers $count}
+    switch -glob $device {
+        *fet* {
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+                w $finger l $length nf $fingers m 1 guard 0 topc 1 botc 0]
+            set bottom {ndiffc pdiffc}
+            set top {polycont}
+        }
+        res_high_po {
+            set variant [string map {. p} [format %.2f $width]]
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$variant \
+                w $width l $length m 1 nx 1 guard 0]
+            set bottom {xpolycontact}
+            set top {xpolycontact}
+        }
+        cap_mim_m3_1 {
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+                w $width l $length nx 1 ny 1]
+            set bottom {via3}
+            set top {mimcapcontact}
+        }
+    }
+    load $name
+    select top cell
+    set bbox [box values]
+    if {![file exists $::out/cells/$name.mag]} {
+        set here [pwd]
+        cd $::out/cells
+        save $name
+        cd $here
+    }
+    set lower [contacts $name $bottom]
+    set upper [contacts $name $top]
+    if {$device eq "res_high_po"} {
+        set lower [lrange [lsort -integer -index 1 $lower] 0 0]
+        set upper [lrange [lsort -integer -index 1 $upper] end end]
+    }
+    set cell($key) [dict create name $name bbox $bbox lower $lower upper $upper]
+}
+
+# every cell is generated before the top cell is opened
+foreach kind [array names size] {
+    make $kind
+}
+foreach kind {mirror output unit pair} {
+    make $kind/1
+}
+make pair/[expr {[lindex $size(pair) 3] / $pair_units}]
+
+load amp_core -force
+snap internal
+box values 0 0 0 0
+
+# layout constants in internal units
+set pitch_bus [um 1.0]
+set bus_half [um 0.22]
+set via1_half [um 0.16]
+set via2_half [um 0.17]
+set gap_device [um 0.6]
+set gap_type [um 2.0]
+set margin [um 0.8]
+set track_pitch [um 1.2]
+set track_half [um 0.25]
+set power_half [um 1.0]
+
+# bus ends gathered for the channel: net -> {layer y x}
+array set reach {}
+set nets_seen {}
+
+proc via1 {x y} {
+    global via1_half
+    rect via1 [expr {$x - $via1_half}] [expr {$y - $via1_half}] [expr {$x + $via1_half}] [expr {$y + $via1_half}]
+}
+
+proc bus {net y x1 x2} {
+    set half [expr {[height $net] * $::pitch_bus / 2 - [um 0.28]}]
+    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    lappend ::reach($net) [list metal2 $y $x1]
+}
+
+# power buses take two places
+proc height {net} {
+    return [expr {$net in {vdd vss} ? 2 : 1}]
+}
+
+# centres of stacked buses from a base
+proc stack {nets base} {
+    set centres {}
+    set y $base
+    foreach net $nets {
+        set h [expr {[height $net] * $::pitch_bus}]
+        lappend centres [expr {$y + $h / 2}]
+        incr y $h
+    }
+    return [list $centres $y]
+}
+
+# tap diffusion under a local interconnect strip
+proc tap_strip {kind x1 y x2} {
+    if {$kind eq "n"} {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    }
+    rect $diffusion $x1 $y $x2 [expr {$y + [um 0.6]}]
+    rect $contact [expr {$x1 + [um 0.2]}] [expr {$y + [um 0.13]}] [expr {$x2 - [um 0.2]}] [expr {$y + [um 0.47]}]
+    rect locali [expr {$x1 + [um 0.1]}] [expr {$y + [um 0.05]}] [expr {$x2 - [um 0.1]}] [expr {$y + [um 0.55]}]
+}
+
+# tap strip with its metal2 bus
+proc tap {kind net x1 y x2} {
+    tap_strip $kind $x1 $y $x2
+    rect viali [expr {$x1 + [um 0.3]}] [expr {$y + [um 0.2]}] [expr {$x2 - [um 0.3]}] [expr {$y + [um 0.4]}]
+    rect metal1 [expr {$x1 + [um 0.2]}] [expr {$y + [um 0.1]}] [expr {$x2 - [um 0.2]}] [expr {$y + [um 1.6]}]
+    set middle [expr {$y + [um 1.2]}]
+    rect metal2 [expr {$x1 + [um 0.2]}] [expr {$middle - [um 0.22]}] [expr {$x2 - [um 0.2]}] [expr {$middle + [um 0.22]}]
+    for {set x [expr {$x1 + [um 0.5]}]} {$x < $x2 - [um 0.5]} {incr x [um 2]} {
+        via1 $x $middle
+    }
+    lappend ::reach($net) [list metal2 $middle [expr {$x1 + [um 0.2]}]]
+}
+
+# a row of devices: gates and top terminals up to the buses above,
+# source and drain stripes down to the buses below
+# slot: {kind gate source drain}, {kind top bottom} for a resistor,
+# {kind dummy net}; "gap" before a slot of another threshold type
+proc row {x0 y0 slots well} {
+    global cell gap_device gap_type margin pitch_bus
+
+    set lower_nets {}
+    set upper_nets {}
+    foreach slot $slots {
+        if {$slot eq "gap"} continue
+        if {[lindex $slot 1] eq "dummy"} {
+            set down [lrange $slot 2 2]
+            set up {}
+        } else {
+            set up [lrange $slot 1 1]
+            set down [lrange $slot 2 end]
+        }
+        foreach net $up {
+            if {$net ni $upper_nets} {lappend upper_nets $net}
+        }
+        foreach net $down {
+            if {$net ni $lower_nets} {lappend lower_nets $net}
+        }
+    }
+
+    # lower buses, then devices with their bottoms aligned
+    lassign [stack $lower_nets [expr {$y0 + $margin}]] lower_y base
+    incr base $margin
+
+    # an n-well row also has a tap under its devices, tied by local
+    # interconnect at the left end, to keep every p-diffusion within 15 um
+    # of a tap (LU.3)
+    lassign $well well_type body
+    if {$well_type eq "n"} {
+        set y_bottom_tap $base
+        incr base [expr {[um 0.6] + $margin}]
+    }
+    set x $x0
+    set top $base
+    set placed {}
+    foreach slot $slots {
+        if {$slot eq "gap"} {
+            incr x [expr {$gap_type - $gap_device}]
+            continue
+        }
+        set info $cell([lindex $slot 0])
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        box values $x $base $x $base
+        getcell [dict get $info name]
+        lappend placed [list $slot [expr {$x - $bx1}] [expr {$base - $by1}]]
+        set top [expr {max($top, $base - $by1 + $by2)}]
+        incr x [expr {$bx2 - $bx1 + $gap_device}]
+    }
+    set x_end [expr {$x - $gap_device}]
+    lassign [stack $upper_nets [expr {$top + $margin}]] upper_y y_tap
+
+    array set span {}
+    foreach item $placed {
+        lassign $item slot dx dy
+        set info $cell([lindex $slot 0])
+        set lower [dict get $info lower]
+        set upper [dict get $info upper]
+        if {[lindex $slot 1] eq "dummy"} {
+            set down [lrepeat [llength $lower] [lindex $slot 2]]
+            set up ""
+        } else {
+            set up [lindex $slot 1]
+            set down {}
+            for {set i 0} {$i < [llength $lower]} {incr i} {
+                lappend down [lindex $slot [expr {$i % 2 == 0 ? 2 : [llength $slot] - 1}]]
+            }
+        }
+
+        # upper contacts joined on metal1
+        set ux1 [expr {$dx + [lindex $upper 0 0] - 12}]
+        set ux2 [expr {$dx + [lindex $upper end 2] + 12}]
+        set uy1 [expr {$dy + [lindex $upper 0 1] - 6}]
+        set uy2 [expr {$dy + [lindex $upper 0 3] + 6}]
+        rect metal1 $ux1 $uy1 $ux2 $uy2
+
+        if {$up eq ""} {
+            # dummy: gate, source and drain shorted over the device
+            set sy [expr {$dy + [lindex $lower 0 3]}]
+            set sx1 [expr {$dx + [lindex $lower 0 0] - 6}]
+            set sx2 [expr {$dx + [lindex $lower end 2] + 6}]
+            rect metal1 [expr {min($sx1, $ux1)}] [expr {$sy - 12}] [expr {max($sx2, $ux2)}] $uy2
+        } else {
+            set y_bus [lindex $upper_y [lsearch $upper_nets $up]]
+            set xs [expr {($ux1 + $ux2) / 2}]
+            rect metal1 [expr {$xs - [um 0.15]}] $uy1 [expr {$xs + [um 0.15]}] [expr {$y_bus + [um 0.22]}]
+            via1 $xs $y_bus
+            lappend span(up,$up) $xs
+        }
+
+        foreach contact $lower net $down {
+            lassign $contact cx1 cy1 cx2 cy2
+            set xs [expr {$dx + ($cx1 + $cx2) / 2}]
+            set y_bus [lindex $lower_y [lsearch $lower_nets $net]]
+            rect metal1 [expr {$xs - 23}] [expr {$y_bus - [um 0.22]}] [expr {$xs + 23}] [expr {$dy + $cy2}]
+            via1 $xs $y_bus
+            lappend span(down,$net) $xs
+        }
+    }
+
+    # buses start at the row's left end, where the channel picks them up
+    foreach net $lower_nets y $lower_y {
+        set xs [lsort -integer $span(down,$net)]
+        bus $net $y [expr {min($x0, [lindex $xs 0]) - [um 0.3]}] [expr {[lindex $xs end] + [um 0.3]}]
+    }
+    foreach net $upper_nets y $upper_y {
+        set xs [lsort -integer $span(up,$net)]
+        bus $net $y [expr {min($x0, [lindex $xs 0]) - [um 0.3]}] [expr {[lindex $xs end] + [um 0.3]}]
+    }
+
+    # body tap above the upper buses
+    incr y_tap $margin
+    tap $well_type $body $x0 $y_tap $x_end
+    if {$well_type eq "n"} {
+        tap_strip n [expr {$x0 - [um 1.0]}] $y_bottom_tap $x_end
+        rect locali [expr {$x0 - [um 0.9]}] $y_bottom_tap [expr {$x0 - [um 0.4]}] [expr {$y_tap + [um 0.55]}]
+        rect locali [expr {$x0 - [um 0.9]}] [expr {$y_tap + [um 0.05]}] [expr {$x0 + [um 0.2]}] [expr {$y_tap + [um 0.55]}]
+        rect nwell [expr {$x0 - [um 1.2]}] [expr {$y_bottom_tap - [um 0.2]}] [expr {$x_end + [um 0.6]}] [expr {$y_tap + [um 1.0]}]
+    }
+    return [list $x_end [expr {$y_tap + [um 1.6] + $margin}]]
+}
+
+# MIM array: active columns of Cc (A) and replica (B) units inside a ring of
+# shorted dummies; tops go up on metal5 lines, bottoms down
+proc capacitors {x0 y0 columns rows} {
+    global cell
+    set info $cell(unitcap)
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    lassign [lindex [dict get $info upper] 0] tx1 ty1 tx2 ty2
+    lassign [lindex [dict get $info lower] 0] sx1 sy1 sx2 sy2
+    set pitch_x [um 13.5]
+    set pitch_y [um 12]
+    set plate_x [expr {($tx1 + $tx2) / 2}]
+    set strip_x1 [expr {$sx1 - 16}]
+    set strip_x2 [expr {$strip_x1 + [um 2.0]}]
+    set ox [expr {$x0 - $bx1}]
+    set oy [expr {$y0 - $by1}]
+    set count_x [expr {[string length $columns] + 2}]
+    set count_y [expr {$rows + 2}]
+
+    for {set i 0} {$i < $count_x} {incr i} {
+        for {set j 0} {$j < $count_y} {incr j} {
+            set cx [expr {$ox + $i * $pitch_x}]
+            set cy [expr {$oy + $j * $pitch_y}]
+            box values [expr {$cx + $bx1}] [expr {$cy + $by1}] [expr {$cx + $bx1}] [expr {$cy + $by1}]
+            getcell [dict get $info name]
+            if {$i == 0 || $j == 0 || $i == $count_x - 1 || $j == $count_y - 1} {
+                # dummy: top plate to its own bottom contact
+                rect metal4 [expr {$cx + $tx2 - [um 0.5]}] [expr {$cy - [um 1]}] [expr {$cx + $sx2}] [expr {$cy + [um 1]}]
+            } else {
+                set pad [expr {$cx + $strip_x1 + [um 1.0]}]
+                rect metal4 [expr {$cx + $strip_x1}] [expr {$cy - [um 1]}] [expr {$cx + $strip_x2}] [expr {$cy + [um 1]}]
+                via4 [expr {$cx + $plate_x}] $cy
+                via4 $pad $cy
+            }
+        }
+    }
+
+    # column lines, tops up and bottoms down
+    set y_low [expr {$oy + $by1}]
+    set y_high [expr {$oy + ($count_y - 1) * $pitch_y + $by2}]
+    set y_top_bus [expr {$y_high + [um 5]}]
+    set y_top_cross [expr {$y_high + [um 9]}]
+    set y_bottom_bus [expr {$y_low - [um 5]}]
+    set y_bottom_cross [expr {$y_low - [um 9]}]
+    set first_row [expr {$oy + $pitch_y}]
+    set last_row [expr {$oy + $rows * $pitch_y}]
+    array set extent {}
+    for {set a 0} {$a < [string length $columns]} {incr a} {
+        set cx [expr {$ox + ($a + 1) * $pitch_x}]
+        set tx [expr {$cx + $plate_x}]
+        set bx [expr {$cx + $strip_x1 + [um 1.0]}]
+        if {[string index $columns $a] eq "A"} {
+            rect metal5 [expr {$tx - [um 2]}] [expr {$first_row - [um 1]}] [expr {$tx + [um 2]}] [expr {$y_top_bus + [um 1]}]
+            rect metal5 [expr {$bx - [um 1]}] [expr {$y_bottom_bus - [um 1]}] [expr {$bx + [um 1]}] [expr {$last_row + [um 1]}]
+            lappend extent(n1) $tx
+            lappend extent(z) $bx
+        } else {
+            set y_turn [expr {$y_high + [um 1.5]}]
+            rect metal5 [expr {$tx - [um 2]}] [expr {$first_row - [um 1]}] [expr {$tx + [um 2]}] [expr {$y_turn + [um 0.8]}]
+            via4 $tx $y_turn
+            rect metal4 [expr {$tx - [um 0.8]}] [expr {$y_turn - [um 0.8]}] [expr {$tx + [um 0.8]}] [expr {$y_top_cross + [um 0.5]}]
+            set y_turn [expr {$y_low - [um 1.5]}]
+            rect metal5 [expr {$bx - [um 1]}] [expr {$y_turn - [um 0.8]}] [expr {$bx + [um 1]}] [expr {$last_row + [um 1]}]
+            via4 $bx $y_turn
+            rect metal4 [expr {$bx - [um 0.8]}] [expr {$y_bottom_cross - [um 0.5]}] [expr {$bx + [um 0.8]}] [expr {$y_turn + [um 0.8]}]
+            lappend extent(br) $tx
+            lappend extent(ar) $bx
+        }
+    }
+
+    # array buses, reaching left to the channel
+    set left [expr {$x0 - [um 1]}]
+    rect metal5 $left [expr {$y_top_bus - [um 1]}] [expr {[lindex $extent(n1) end] + [um 2]}] [expr {$y_top_bus + [um 1]}]
+    rect metal5 $left [expr {$y_bottom_bus - [um 1]}] [expr {[lindex $extent(z) end] + [um 1]}] [expr {$y_bottom_bus + [um 1]}]
+    rect metal4 $left [expr {$y_top_cross - [um 0.5]}] [expr {[lindex $extent(br) end] + [um 0.8]}] [expr {$y_top_cross + [um 0.5]}]
+    rect metal4 $left [expr {$y_bottom_cross - [um 0.5]}] [expr {[lindex $extent(ar) end] + [um 0.8]}] [expr {$y_bottom_cross + [um 0.5]}]
+    lappend ::reach(n1) [list metal5 $y_top_bus $left]
+    lappend ::reach(z) [list metal5 $y_bottom_bus $left]
+    lappend ::reach(br) [list metal4 $y_top_cross $left]
+    lappend ::reach(ar) [list metal4 $y_bottom_cross $left]
+    return [list [expr {$ox + ($count_x - 1) * $pitch_x + $bx2}] [expr {$y_top_cross + [um 1]}]]
+}
+
+proc via4 {x y} {
+    rect via4 [expr {$x - [um 0.8]}] [expr {$y - [um 0.8]}] [expr {$x + [um 0.8]}] [expr {$y + [um 0.8]}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - [um 0.2]}] [expr {$y - [um 0.2]}] [expr {$x + [um 0.2]}] [expr {$y + [um 0.2]}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - $::via2_half}] [expr {$y - $::via2_half}] [expr {$x + $::via2_half}] [expr {$y + $::via2_half}]
+}
+
+# channel: one metal3 track a net on the left, every bus end brought to it
+proc channel {x0 tracks ports} {
+    global reach track_pitch track_half power_half
+    set x $x0
+    foreach net $tracks {
+        set half [expr {$net in {vdd vss} ? $power_half : $track_half}]
+        set centre [expr {$x + $half}]
+        set x [expr {$centre + $half + $track_pitch - 2 * $track_half}]
+        if {![info exists reach($net)]} {
+            error "track $net has no bus"
+        }
+        set ys {}
+        foreach end $reach($net) {
+            lassign $end layer y x1
+            lappend ys $y
+            switch $layer {
+                metal2 {
+                    rect metal2 [expr {$centre - $half - [um 0.2]}] [expr {$y - [um 0.22]}] $x1 [expr {$y + [um 0.22]}]
+                    if {$net in {vdd vss}} {
+                        for {set v [expr {$centre - $half + [um 0.3]}]} {$v < $centre + $half - [um 0.2]} {incr v [um 0.6]} {
+                            via2 $v $y
+                        }
+                    } else {
+                        via2 $centre $y
+                    }
+                }
+                metal4 {
+                    rect metal4 [expr {$centre - [um 0.8]}] [expr {$y - [um 0.5]}] $x1 [expr {$y + [um 0.5]}]
+                    via3 $centre $y
+                }
+                metal5 {
+                    rect metal5 [expr {$centre - [um 0.8]}] [expr {$y - [um 1]}] $x1 [expr {$y + [um 1]}]
+                    via4 $centre $y
+                    via3 $centre $y
+                }
+            }
+        }
+        set ys [lsort -integer $ys]
+        set y1 [expr {[lindex $ys 0] - [um 1.0]}]
+        rect metal3 [expr {$centre - $half}] $y1 [expr {$centre + $half}] [expr {[lindex $ys end] + [um 1.0]}]
+        if {$net in $ports} {
+            box values [expr {$centre - $half}] $y1 [expr {$centre + $half}] [expr {$y1 + [um 0.5]}]
+            label $net c metal3
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+        unset reach($net)
+    }
+    foreach net [array names reach] {
+        if {[llength $reach($net)] > 1} {
+            error "net $net has [llength $reach($net)] buses and no track"
+        }
+    }
+    return $x
+}
+
+# floorplan, bottom to top: replica switches, mirror, output and comp stage
+# with Rz and Rd, PMOS sources, input pair, PMOS switches, MIM array
+set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
+set tracks {vss vdd out c n1 tail d2 z ar br vin inp inn vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b}
+set x_rows [um 32]
+set y [um 0]
+
+proc repeat {count slot} {
+    return [lrepeat $count $slot]
+}
+
+# common centroid of 4 units of A and 8 of B
+proc centroid {a b} {
+    set slots {}
+    foreach unit [split BABBABBABBAB ""] {
+        lappend slots [expr {$unit eq "A" ? $a : $b}]
+    }
+    return $slots
+}
+
+lassign [row $x_rows $y [list \
+    {s1n p1 vin ar} {s1n p1 vin ar} {s3n p2 ar c} {s3n p2 ar c} {s2n p1a br c} {s2n p1a br c}] \
+    {p vss}] x_end y
+lassign [row $x_rows $y [list \
+    {mirror/1 dummy vss} {mirror d2 vss x3} {mirror d2 vss x4} {mirror/1 dummy vss} gap \
+    {mirrorc vbnc x3 d2} {mirrorc vbnc x4 n1}] \
+    {p vss}] x_end y
+lassign [row $x_rows $y [concat \
+    [list {output/1 dummy vss}] \
+    [centroid {output n1 vss out} {output n1 vss c}] \
+    [list {output/1 dummy vss} gap {rz z c} {rd out c}]] \
+    {p vss}] x_end y
+set tail [repeat 3 {unit vbp vdd tail}]
+lassign [row $x_rows $y [concat \
+    [list {unit/1 dummy vdd}] $tail \
+    [centroid {unit vbp vdd out} {unit vbp vdd c}] \
+    $tail [list {unit/1 dummy vdd}]] \
+    {n vdd}] x_end y
+set pair {}
+foreach unit [split ABBA ""] {
+    set fingers [expr {[lindex $size(pair) 3] / $pair_units}]
+    set device [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
+    set pair [concat $pair [list $device]]
+}
+lassign [row $x_rows $y [concat \
+    [list {pair/1 dummy tail}] $pair [list {pair/1 dummy tail} {cascode vbpc d1 n1}]] \
+    {n tail}] x_end y
+lassign [row $x_rows $y [list \
+    {s1p p1b vin ar} {s1p p1b vin ar} {s3p p2b ar c} {s3p p2b ar c} {s2p p1ab br c} {s2p p1ab br c} \
+    {gatecap br vdd vdd} {gatecap br vdd vdd}] \
+    {n vdd}] x_end y
+lassign [capacitors $x_rows [expr {$y + [um 12]}] ABAABA 5] x_end y
+channel [um 1] $tracks $ports
+
+gds write $out/amp_core.gds
+quit -noprompt
