@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: netlists layout sim test clean
 
-netlists: $(NETLISTS) build/netlist/amp_core_all.spice
+netlists: $(NETLISTS) build/netlist/amp_core.spice
 
 # xschem needs a config folder under HOME, which CI leaves empty
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -18,7 +18,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 
 # the drawn core's schematic: amp_core with both leaves
-build/netlist/amp_core_all.spice: build/netlist/ota.spice build/netlist/comp_stage.spice spice/amp_core.spice
+build/netlist/amp_core.spice: build/netlist/ota.spice build/netlist/comp_stage.spice spice/amp_core.spice
 	cat $^ > $@
 
 # magic keeps going after a script error, so the script removes its old

@@ -335,8 +335,19 @@ proc capacitors {x0 y0 columns rows} {
             box values [expr {$cx + $bx1}] [expr {$cy + $by1}] [expr {$cx + $bx1}] [expr {$cy + $by1}]
             getcell [dict get $info name]
             if {$i == 0 || $j == 0 || $i == $count_x - 1 || $j == $count_y - 1} {
-                # dummy: top plate to its own bottom contact
+                # dummy: top plate to its own bottom contact, and to the
+                # next dummy of the ring, which is tied to vss
                 rect metal4 [expr {$cx + $tx2 - [um 0.5]}] [expr {$cy - [um 1]}] [expr {$cx + $sx2}] [expr {$cy + [um 1]}]
+                if {($j == 0 || $j == $count_y - 1) && $i < $count_x - 1} {
+                    rect metal4 [expr {$cx + $sx2 - 10}] [expr {$cy - [um 1]}] [expr {$cx + $pitch_x + $tx1 + 10}] [expr {$cy + [um 1]}]
+                }
+                if {($i == 0 || $i == $count_x - 1) && $j < $count_y - 1} {
+                    rect metal4 [expr {$cx + $plate_x - [um 1]}] [expr {$cy + $ty2 - 10}] [expr {$cx + $plate_x + [um 1]}] [expr {$cy + $pitch_y + $ty1 + 10}]
+                }
+                if {$i == 0 && $j == 1} {
+                    rect metal4 [expr {$x0 - [um 1]}] [expr {$cy - [um 0.5]}] [expr {$cx + $tx1 + 10}] [expr {$cy + [um 0.5]}]
+                    lappend ::reach(vss) [list metal4 $cy [expr {$x0 - [um 1]}]]
+                }
             } else {
                 set pad [expr {$cx + $strip_x1 + [um 1.0]}]
                 rect metal4 [expr {$cx + $strip_x1}] [expr {$cy - [um 1]}] [expr {$cx + $strip_x2}] [expr {$cy + [um 1]}]
