@@ -51,6 +51,28 @@ proc contacts {cell layers} {
     return [lsort -integer -index 0 $found]
 }
 
+# a multi-finger device shorter than 0.26 um gets its gate contacts on both
+# sides from the generator, which the row wiring cannot reach, so it is
+# drawn as single fingers in parallel
+proc split1 {kind} {
+    lassign $::size($kind) device width length fingers
+    return [expr {[string match *fet* $device] && $fingers > 1 && $length < 0.26}]
+}
+
+proc expand {slots} {
+    set result {}
+    foreach slot $slots {
+        set kind [lindex $slot 0]
+        if {$slot ne "gap" && [info exists ::size($kind)] && [split1 $kind]} {
+            set single [lreplace $slot 0 0 $kind/1]
+            set result [concat $result [lrepeat [lindex $::size($kind) 3] $single]]
+        } else {
+            lappend result $slot
+        }
+    }
+    return $result
+}
+
 # one generated cell for each kind, or kind/fingers, with its box and
 # terminals
 proc make {key} {
@@ -105,6 +127,12 @@ foreach kind [array names size] {
 }
 foreach kind {mirror output unit pair} {
     make $kind/1
+}
+foreach kind [array names size] {
+    if {[split1 $kind]} {make $kind/1}
+}
+if {[lindex $size(pair) 3] % $pair_units != 0} {
+    error "pair fingers [lindex $size(pair) 3] do not split into $pair_units units"
 }
 make pair/[expr {[lindex $size(pair) 3] / $pair_units}]
 
@@ -190,6 +218,7 @@ proc tap {kind net x1 y x2} {
 proc row {x0 y0 slots well} {
     global cell gap_device gap_type margin pitch_bus
 
+    set slots [expand $slots]
     set lower_nets {}
     set upper_nets {}
     foreach slot $slots {
@@ -213,14 +242,11 @@ proc row {x0 y0 slots well} {
     lassign [stack $lower_nets [expr {$y0 + $margin}]] lower_y base
     incr base $margin
 
-    # an n-well row also has a tap under its devices, tied by local
-    # interconnect at the left end, to keep every p-diffusion within 15 um
-    # of a tap (LU.3)
+    # a second tap under the devices, tied by local interconnect at the
+    # left end, keeps every diffusion within 15 um of a tap (LU.2, LU.3)
     lassign $well well_type body
-    if {$well_type eq "n"} {
-        set y_bottom_tap $base
-        incr base [expr {[um 0.6] + $margin}]
-    }
+    set y_bottom_tap $base
+    incr base [expr {[um 0.6] + $margin}]
     set x $x0
     set top $base
     set placed {}
@@ -301,10 +327,10 @@ proc row {x0 y0 slots well} {
     # body tap above the upper buses
     incr y_tap $margin
     tap $well_type $body $x0 $y_tap $x_end
+    tap_strip $well_type [expr {$x0 - [um 1.0]}] $y_bottom_tap $x_end
+    rect locali [expr {$x0 - [um 0.9]}] $y_bottom_tap [expr {$x0 - [um 0.4]}] [expr {$y_tap + [um 0.55]}]
+    rect locali [expr {$x0 - [um 0.9]}] [expr {$y_tap + [um 0.05]}] [expr {$x0 + [um 0.2]}] [expr {$y_tap + [um 0.55]}]
     if {$well_type eq "n"} {
-        tap_strip n [expr {$x0 - [um 1.0]}] $y_bottom_tap $x_end
-        rect locali [expr {$x0 - [um 0.9]}] $y_bottom_tap [expr {$x0 - [um 0.4]}] [expr {$y_tap + [um 0.55]}]
-        rect locali [expr {$x0 - [um 0.9]}] [expr {$y_tap + [um 0.05]}] [expr {$x0 + [um 0.2]}] [expr {$y_tap + [um 0.55]}]
         rect nwell [expr {$x0 - [um 1.2]}] [expr {$y_bottom_tap - [um 0.2]}] [expr {$x_end + [um 0.6]}] [expr {$y_tap + [um 1.0]}]
     }
     return [list $x_end [expr {$y_tap + [um 1.6] + $margin}]]
