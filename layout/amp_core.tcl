@@ -1,21 +1,21 @@
 # device sizes: kind {device W L nf}, W is the whole width of all fingers
 array set size {
-    unit     {pfet_01v8      40    1    4}
-    pair     {pfet_01v8_lvt  80    2    16}
-    cascode  {pfet_01v8_lvt  40    0.5  8}
-    mirror   {nfet_01v8_lvt  12    1    2}
-    mirrorc  {nfet_01v8      8     0.5  2}
-    output   {nfet_01v8_lvt  8     0.4  1}
-    s1n      {nfet_01v8_lvt  6     0.15 1}
-    s1p      {pfet_01v8_lvt  12    0.35 1}
-    s3n      {nfet_01v8_lvt  6     0.15 1}
-    s3p      {pfet_01v8_lvt  12    0.35 1}
-    s2n      {nfet_01v8_lvt  2.2   0.15 1}
-    s2p      {pfet_01v8_lvt  0.42  0.35 1}
-    gatecap  {pfet_01v8_lvt  8     1    1}
-    unitcap  {cap_mim_m3_1   10    10   1}
-    rz       {res_high_po    5.73  2    1}
-    rd       {res_high_po    1.41  13   1}
+    unit     {pfet_01v8         40    1    4}
+    pair     {pfet_01v8_lvt     80    2    16}
+    cascode  {pfet_01v8_lvt     40    0.5  8}
+    mirror   {nfet_01v8_lvt     12    1    2}
+    mirrorc  {nfet_01v8         8     0.5  2}
+    output   {nfet_01v8_lvt     8     0.4  1}
+    s1n      {nfet_01v8_lvt     6     0.15 1}
+    s1p      {pfet_01v8_lvt     12    0.35 1}
+    s3n      {nfet_01v8_lvt     6     0.15 1}
+    s3p      {pfet_01v8_lvt     12    0.35 1}
+    s2n      {nfet_01v8_lvt     2.2   0.15 1}
+    s2p      {pfet_01v8_lvt     0.42  0.35 1}
+    gatecap  {pfet_01v8_lvt     8     1    1}
+    unitcap  {cap_mim_m3_1      10    10   1}
+    rz       {res_high_po_5p73  5.73  5    1}
+    rd       {res_high_po_1p41  1.41  12   1}
 }
 
 # input pair units per device, interleaved ABBA
@@ -89,9 +89,8 @@ proc make {key} {
             set bottom {ndiffc pdiffc}
             set top {polycont}
         }
-        res_high_po {
-            set variant [string map {. p} [format %.2f $width]]
-            set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$variant \
+        res_high_po* {
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
                 w $width l $length m 1 nx 1 guard 0]
             set bottom {xpolycontact}
             set top {xpolycontact}
@@ -114,7 +113,7 @@ proc make {key} {
     }
     set lower [contacts $name $bottom]
     set upper [contacts $name $top]
-    if {$device eq "res_high_po"} {
+    if {[string match res_high_po* $device]} {
         set lower [lrange [lsort -integer -index 1 $lower] 0 0]
         set upper [lrange [lsort -integer -index 1 $upper] end end]
     }
