@@ -46,3 +46,12 @@ On-resistance probe
 
 Quoting in post steps
    A post step names columns such as v(vout), which the shell reads as a subshell. The columns are quoted in signoff/track_hold.toml.
+
+Layout of amp_core
+------------------
+
+Floating dummy capacitors
+   The first extracted netlist had the ring of dummy MIM units shorted plate to plate but tied to nothing, and ngspice found a singular matrix at the ring's net in the operating point of the core's gain deck. The ring is now joined on metal4 from unit to unit and tied to vss at the channel, so both plates of every dummy sit on vss and LVS still drops them.
+
+Tap distance in tall rows
+   With one tap strip above each row, Magic's full rules reported p-diffusion more than 15 um from an n-tap (LU.3) in the PMOS switch row, whose 12 um fingers put the bottom of the diffusion far below the tap. A trial with other sizes gave the same for n-diffusion in the output row (LU.2), where the 12 um resistor Rd sets the row's height. Every row now has a second tap strip under its devices, joined to the upper tap by local interconnect at the row's left end.
