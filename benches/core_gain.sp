@@ -14,15 +14,19 @@ vp1ab p1ab 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-* bias from kit devices on bench currents: vbp from one diode-connected
-* output unit at its 50 uA, vbnc from a diode as in bias_mirror, vbpc
-* about 0.2 V from a poly resistor, low enough to leave M1 saturated
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+* bias from kit devices on bench currents, as bias_mirror makes it: vbp
+* from one diode-connected output unit at its 50 uA, vbnc from a diode of
+* the cascodes' type, vbpc from a replica of n1 raised by 10 uA in a poly
+* resistor, less the V_SG of a diode-connected M1c copy at 50 uA
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 ibp vbp 0 50u
-xbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 ibnc vdd vbnc 10u
-xbpc vbpc 0 0 sky130_fd_pr__res_high_po W=0.35 L=21 mult=1 m=1
-ibpc vdd vbpc 10u
+iq vdd q 60u
+xrq r q 0 sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+xnr r r 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
+xpr vbpc vbpc q q sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+ibpc vbpc 0 50u
 
 xcore vref inn vout vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
 xload vout 0 adc_load
@@ -37,7 +41,7 @@ vdrive drive 0 dc 0 ac -0.5
 
 .control
 set num_threads=1
-save vout inn vref vbp vbnc vbpc xcore.n1 xcore.xota.tail xcore.xota.d1
+save vout inn vref
 op
 alter vshift dc = 1.3 - v(vout)
 op
@@ -45,7 +49,6 @@ if abs(v(vout) - 0.9) > 2e-3
   echo error: servo missed vout 0.9 V
   quit 1
 end
-print v(vbp) v(vbnc) v(vbpc) v(xcore.n1) v(xcore.xota.tail) v(xcore.xota.d1) v(inn)
 ac dec 10 1 1e3
 let open = mag(v(vout) / (v(vref) - v(inn)))
 let gain = db(open[0])

@@ -1,25 +1,25 @@
 # device sizes: kind {device W L nf}, W is the whole width of all fingers
 array set size {
     unit     {pfet_01v8         40    1    4}
-    pair     {pfet_01v8_lvt     80    2    16}
-    cascode  {pfet_01v8_lvt     40    0.5  8}
-    mirror   {nfet_01v8_lvt     12    1    2}
-    mirrorc  {nfet_01v8         8     0.5  2}
-    output   {nfet_01v8_lvt     8     0.4  1}
+    pair     {pfet_01v8_lvt     80    0.5  16}
+    cascode  {pfet_01v8_lvt     160   1    32}
+    mirror   {nfet_01v8_lvt     32    1    4}
+    mirrorc  {nfet_01v8         32    0.5  8}
+    output   {nfet_01v8_lvt     16    0.5  2}
     s1n      {nfet_01v8_lvt     6     0.15 1}
     s1p      {pfet_01v8_lvt     12    0.35 1}
     s3n      {nfet_01v8_lvt     6     0.15 1}
     s3p      {pfet_01v8_lvt     12    0.35 1}
     s2n      {nfet_01v8_lvt     2.2   0.15 1}
     s2p      {pfet_01v8_lvt     0.42  0.35 1}
-    gatecap  {pfet_01v8_lvt     8     1    1}
+    gatecap  {pfet_01v8_lvt     4     0.5  1}
     unitcap  {cap_mim_m3_1      10    10   1}
-    rz       {res_high_po_5p73  5.73  5    1}
+    rz       {res_high_po_5p73  5.73  6    1}
     rd       {res_high_po_1p41  1.41  12   1}
 }
 
 # input pair units per device, interleaved ABBA
-set pair_units 2
+set pair_units 4
 
 set out build/layout
 file delete -force $out
@@ -130,7 +130,7 @@ foreach kind {mirror output unit pair} {
 foreach kind [array names size] {
     if {[split1 $kind]} {make $kind/1}
 }
-if {[lindex $size(pair) 3] % $pair_units != 0} {
+if {$pair_units % 2 != 0 || [lindex $size(pair) 3] % $pair_units != 0} {
     error "pair fingers [lindex $size(pair) 3] do not split into $pair_units units"
 }
 make pair/[expr {[lindex $size(pair) 3] / $pair_units}]
@@ -496,9 +496,10 @@ proc channel {x0 tracks ports} {
 }
 
 # floorplan, bottom to top: replica switches, mirror, output and comp stage
-# with Rz and Rd, PMOS sources, input pair, PMOS switches, MIM array
+# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
+# array
 set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
-set tracks {vss vdd out c n1 tail d2 z ar br vin inp inn vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b}
+set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp inn vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b}
 set x_rows [um 32]
 set y [um 0]
 
@@ -527,21 +528,22 @@ lassign [row $x_rows $y [concat \
     [centroid {output n1 vss out} {output n1 vss c}] \
     [list {output/1 dummy vss} gap {rz z c} {rd out c}]] \
     {p vss}] x_end y
-set tail [repeat 3 {unit vbp vdd tail}]
+set tail [repeat 2 {unit vbp vdd tail}]
 lassign [row $x_rows $y [concat \
     [list {unit/1 dummy vdd}] $tail \
     [centroid {unit vbp vdd out} {unit vbp vdd c}] \
     $tail [list {unit/1 dummy vdd}]] \
     {n vdd}] x_end y
 set pair {}
-foreach unit [split ABBA ""] {
-    set fingers [expr {[lindex $size(pair) 3] / $pair_units}]
-    set device [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
-    set pair [concat $pair [list $device]]
+set fingers [expr {[lindex $size(pair) 3] / $pair_units}]
+foreach unit [split [string repeat ABBA [expr {$pair_units / 2}]] ""] {
+    lappend pair [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
 }
-lassign [row $x_rows $y [concat \
-    [list {pair/1 dummy tail}] $pair [list {pair/1 dummy tail} {cascode vbpc d1 n1}]] \
-    {n tail}] x_end y
+lassign [row $x_rows $y [concat [list {pair/1 dummy vdd}] $pair [list {pair/1 dummy vdd}]] \
+    {n vdd}] x_end y
+
+# M1c in a well of its own, tied to its source d1
+lassign [row $x_rows $y [list {cascode vbpc d1 n1}] {n d1}] x_end y
 lassign [row $x_rows $y [list \
     {s1p p1b vin ar} {s1p p1b vin ar} {s3p p2b ar c} {s3p p2b ar c} {s2p p1ab br c} {s2p p1ab br c} \
     {gatecap br vdd vdd} {gatecap br vdd vdd}] \
