@@ -38,6 +38,18 @@ xload1 vout_amp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 lservo vout_amp servo 1e6
 vshift servo inn_amp 0.8
 
+* replicas of one M5, M7 and M7c unit give their saturation voltages: the
+* drawn core is simulated extracted, where devices are renumbered and their
+* operating points cannot be read by name, so each replica takes its unit's
+* gate and source and has its drain forced to the unit's drain voltage;
+* the replicas must keep the units' size
+xreplica5 drain5 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xreplica7 drain7 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xreplica7c drain7c vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+vdrain5 drain5 0 1
+vdrain7 drain7 0 1
+vdrain7c drain7c 0 1
+
 * test current into plate a through an ammeter
 itest 0 probe 1u
 vprobe probe xsampler.a 0
@@ -85,9 +97,17 @@ if abs(v(vout_amp) - 1.3) > 2e-3
   echo error: servo missed vout 1.3 V
   quit 1
 end
-let tail_margin = @m.xcore.xota.xm5_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xm5_1.msky130_fd_pr__pfet_01v8[vdsat]
-let out_margin = @m.xcore.xota.xm7_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xm7_1.msky130_fd_pr__pfet_01v8[vdsat]
-let comp_margin = @m.xcore.xcomp.xm7c_1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xcomp.xm7c_1.msky130_fd_pr__pfet_01v8[vdsat]
+alter vdrain5 dc = v(xcore.xota.tail)
+alter vdrain7 dc = v(vout_amp)
+alter vdrain7c dc = v(xcore.xcomp.c)
+op
+if abs(v(drain5) - v(xcore.xota.tail)) > 1e-4 or abs(v(drain7c) - v(xcore.xcomp.c)) > 1e-4
+  echo error: switches: a replica drain is not at its unit's drain voltage
+  quit 1
+end
+let tail_margin = @m.xreplica5.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica5.msky130_fd_pr__pfet_01v8[vdsat]
+let out_margin = @m.xreplica7.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica7.msky130_fd_pr__pfet_01v8[vdsat]
+let comp_margin = @m.xreplica7c.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica7c.msky130_fd_pr__pfet_01v8[vdsat]
 let pair_margin = (tail_margin + out_margin - abs(tail_margin - out_margin)) / 2
 let least_margin = (pair_margin + comp_margin - abs(pair_margin - comp_margin)) / 2
 let headroom = 1000 * least_margin
