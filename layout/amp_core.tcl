@@ -54,7 +54,7 @@ proc contacts {cell layers} {
 # a multi-finger device shorter than 0.26 um gets its gate contacts on both
 # sides from the generator, which the row wiring cannot reach, so it is
 # drawn as single fingers in parallel
-proc split1 {kind} {
+proc single_fingers {kind} {
     lassign $::size($kind) device width length fingers
     return [expr {[string match *fet* $device] && $fingers > 1 && $length < 0.26}]
 }
@@ -63,7 +63,7 @@ proc expand {slots} {
     set result {}
     foreach slot $slots {
         set kind [lindex $slot 0]
-        if {$slot ne "gap" && [info exists ::size($kind)] && [split1 $kind]} {
+        if {$slot ne "gap" && [info exists ::size($kind)] && [single_fingers $kind]} {
             set single [lreplace $slot 0 0 $kind/1]
             set result [concat $result [lrepeat [lindex $::size($kind) 3] $single]]
         } else {
@@ -105,6 +105,7 @@ proc make {key} {
     load $name
     select top cell
     set bbox [box values]
+    # save from inside the folder, because saving to a path renames the cell
     if {![file exists $::out/cells/$name.mag]} {
         set here [pwd]
         cd $::out/cells
@@ -128,7 +129,7 @@ foreach kind {mirror output unit pair} {
     make $kind/1
 }
 foreach kind [array names size] {
-    if {[split1 $kind]} {make $kind/1}
+    if {[single_fingers $kind]} {make $kind/1}
 }
 if {$pair_units % 2 != 0 || [lindex $size(pair) 3] % $pair_units != 0} {
     error "pair fingers [lindex $size(pair) 3] do not split into $pair_units units"
@@ -141,7 +142,6 @@ box values 0 0 0 0
 
 # layout constants in internal units
 set pitch_bus [um 1.0]
-set bus_half [um 0.22]
 set via1_half [um 0.16]
 set via2_half [um 0.17]
 set gap_device [um 0.6]
@@ -153,7 +153,6 @@ set power_half [um 1.0]
 
 # bus ends gathered for the channel: net -> {layer y x}
 array set reach {}
-set nets_seen {}
 
 proc via1 {x y} {
     global via1_half
