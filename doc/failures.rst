@@ -134,3 +134,6 @@ Floating dummy capacitors
 
 Tap distance in tall rows
    With one tap strip above each row, Magic's full rules reported p-diffusion more than 15 um from an n-tap (LU.3) in the PMOS switch row, whose 12 um fingers put the bottom of the diffusion far below the tap. A trial with other sizes gave the same for n-diffusion in the output row (LU.2), where the 12 um resistor Rd sets the row's height. Every row now has a second tap strip under its devices, joined to the upper tap by local interconnect at the row's left end.
+
+Ground rejection with the extracted core
+   With amp_core extracted, the ground bench gives 29.4 dB at tt, where the same branch's schematic (without the estimated wire loads) gives 32.2 dB. The extracted netlist puts 5.6 fF from inn to vdd and 0.6 fF to vss, most of it from M2's gate bus, which runs the length of the pair row over the pair's vdd well. That is about 0.6% of Cs on plate B, against the 0.4% that the plan allows for all of plate B's coupling. No layout change aimed at it has been tried yet.
