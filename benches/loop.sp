@@ -43,65 +43,27 @@ op
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 
-* the comp driver's gm sets the zero resistor's range
-let gm6c = 0
-foreach unit 1 2 3 4 5 6 7 8
-  let gm6c = gm6c + @m.xcore.xcomp.xm6c_{$unit}.msky130_fd_pr__nfet_01v8_lvt[gm]
-end
-let rd_head = @r.xcore.xcomp.xrd.x0.rhead[resistance]
-let rd_body = @r.xcore.xcomp.xrd.x0.rbody[resistance]
-let rz_head = @r.xcore.xcomp.xrz_1.x0.rhead[resistance]
-let rz_body = @r.xcore.xcomp.xrz_1.x0.rbody[resistance]
-let rd_ohm = rd_head + rd_body
-let rz_gm6c = gm6c * (rz_head + rz_body) / 2
-echo rd_ohm = $&rd_ohm
-echo rz_gm6c = $&rz_gm6c
-
-* keep them as words, since vectors go with their plot at the next analysis
-set gm6c_value = "$&gm6c"
-set rd_head_value = "$&rd_head"
-set rd_body_value = "$&rd_body"
-set rz_head_value = "$&rz_head"
-set rz_body_value = "$&rz_body"
-
-* nominal hold and track, then hold with Rd and Rz at the ends of their ranges, then track without the load
-set names = ( hold track rd_2k rd_4k rz_low rz_high track_unloaded )
-foreach case 1 2 3 4 5 6 7
+* nominal hold and track, then track without the load; the ends of Rd and
+* Rz are in the loop_ends bench, which needs the core's device names
+set names = ( hold track track_unloaded )
+foreach case 1 2 3
   set name = $names[$case]
-  if $case = 2 or $case = 7
-    alter vp1 dc = $supply
-    alter vp1b dc = 0
-    alter vp1a dc = $supply
-    alter vp1ab dc = 0
-    alter vp2 dc = 0
-    alter vp2b dc = $supply
-  else
+  if $case = 1
     alter vp1 dc = 0
     alter vp1b dc = $supply
     alter vp1a dc = 0
     alter vp1ab dc = $supply
     alter vp2 dc = $supply
     alter vp2b dc = 0
+  else
+    alter vp1 dc = $supply
+    alter vp1b dc = 0
+    alter vp1a dc = $supply
+    alter vp1ab dc = 0
+    alter vp2 dc = 0
+    alter vp2b dc = $supply
   end
-  let rd_new = $rd_body_value
-  let rz_new = $rz_body_value
   if $case = 3
-    let rd_new = 2000 - $rd_head_value
-  end
-  if $case = 4
-    let rd_new = 4000 - $rd_head_value
-  end
-  * two Rz units in parallel, each twice the target
-  if $case = 5
-    let rz_new = 2 * 0.7 / $gm6c_value - $rz_head_value
-  end
-  if $case = 6
-    let rz_new = 2 * 1.3 / $gm6c_value - $rz_head_value
-  end
-  alter @r.xcore.xcomp.xrd.x0.rbody[resistance] = $&rd_new
-  alter @r.xcore.xcomp.xrz_1.x0.rbody[resistance] = $&rz_new
-  alter @r.xcore.xcomp.xrz_2.x0.rbody[resistance] = $&rz_new
-  if $case = 7
     alter rreturn r = 1e12
   else
     alter rreturn r = 1e-3
@@ -139,10 +101,6 @@ echo pm_hold_deg = $margin_hold
 echo pm_track_deg = $margin_track
 echo crossover_hold_mhz = $crossover_hold
 echo crossover_track_mhz = $crossover_track
-echo pm_hold_rd_2k_deg = $margin_rd_2k
-echo pm_hold_rd_4k_deg = $margin_rd_4k
-echo pm_hold_rz_low_deg = $margin_rz_low
-echo pm_hold_rz_high_deg = $margin_rz_high
 echo pm_track_unloaded_deg = $margin_track_unloaded
 echo crossover_track_unloaded_mhz = $crossover_track_unloaded
 .endc

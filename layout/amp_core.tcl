@@ -14,7 +14,7 @@ array set size {
     s2p      {pfet_01v8_lvt     0.42  0.35 1}
     gatecap  {pfet_01v8_lvt     4     0.5  1}
     unitcap  {cap_mim_m3_1      10    10   1}
-    rz       {res_high_po_5p73  5.73  6    1}
+    rz       {res_high_po_5p73  5.73  4.5  1}
     rd       {res_high_po_1p41  1.41  12   1}
 }
 
@@ -495,7 +495,7 @@ proc channel {x0 tracks ports} {
 }
 
 # floorplan, bottom to top: replica switches, mirror, output and comp stage
-# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
+# with both Rz units and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
 # array
 set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
 set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp inn vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b}
@@ -525,7 +525,7 @@ lassign [row $x_rows $y [list \
 lassign [row $x_rows $y [concat \
     [list {output/1 dummy vss}] \
     [centroid {output n1 vss out} {output n1 vss c}] \
-    [list {output/1 dummy vss} gap {rz z c} {rd out c}]] \
+    [list {output/1 dummy vss} gap {rz z c} {rz z c} {rd out c}]] \
     {p vss}] x_end y
 set tail [repeat 2 {unit vbp vdd tail}]
 lassign [row $x_rows $y [concat \
