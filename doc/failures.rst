@@ -136,4 +136,4 @@ Tap distance in tall rows
    With one tap strip above each row, Magic's full rules reported p-diffusion more than 15 um from an n-tap (LU.3) in the PMOS switch row, whose 12 um fingers put the bottom of the diffusion far below the tap. A trial with other sizes gave the same for n-diffusion in the output row (LU.2), where the 12 um resistor Rd sets the row's height. Every row now has a second tap strip under its devices, joined to the upper tap by local interconnect at the row's left end.
 
 Ground rejection with the extracted core
-   With amp_core extracted, the ground bench gives 29.4 dB at tt, where the same branch's schematic (without the estimated wire loads) gives 32.2 dB. The extracted netlist puts 5.6 fF from inn to vdd and 0.6 fF to vss, most of it from M2's gate bus, which runs the length of the pair row over the pair's vdd well. That is about 0.6% of Cs on plate B, against the 0.4% that the plan allows for all of plate B's coupling. No layout change aimed at it has been tried yet.
+   With amp_core extracted, the ground bench gave 29.4 dB at tt, where the same branch's schematic (without the estimated wire loads) gives 32.2 dB. The extracted netlist put 5.6 fF from inn to vdd, 3.2 fF to d2, which follows vss through the mirror, and 0.6 fF to vss, together about 0.9% of Cs on plate B against the 0.4% that the plan allows for all of plate B's coupling. A local interconnect shield tied to the tail under M2's gate bus, with the inn track moved next to the rows, brought inn to vdd down to 4.7 fF and gave 29.6 dB. Most of what is left comes from the metal1 straps that join M2's gate contacts just above the source and drain stripes.

@@ -213,7 +213,7 @@ proc tap {kind net x1 y x2} {
 # source and drain stripes down to the buses below
 # slot: {kind gate source drain}, {kind top bottom} for a resistor,
 # {kind dummy net}; "gap" before a slot of another threshold type
-proc row {x0 y0 slots well} {
+proc row {x0 y0 slots well {shield {}}} {
     global cell gap_device gap_type margin pitch_bus
 
     set slots [expand $slots]
@@ -320,6 +320,20 @@ proc row {x0 y0 slots well} {
     foreach net $upper_nets y $upper_y {
         set xs [lsort -integer $span(up,$net)]
         bus $net $y [expr {min($x0, [lindex $xs 0]) - [um 0.3]}] [expr {[lindex $xs end] + [um 0.3]}]
+    }
+
+    # local interconnect under one upper bus, tied at the row's right end to
+    # a lower bus, so that the bus couples to that net rather than the well
+    if {$shield ne ""} {
+        lassign $shield shielded tie
+        set y_shield [lindex $upper_y [lsearch $upper_nets $shielded]]
+        set y_tie [lindex $lower_y [lsearch $lower_nets $tie]]
+        set x_tie [expr {$x_end + [um 1.0]}]
+        rect locali [expr {$x0 + [um 0.2]}] [expr {$y_shield - [um 0.45]}] [expr {$x_tie + [um 0.3]}] [expr {$y_shield + [um 0.45]}]
+        rect viali [expr {$x_tie - [um 0.1]}] [expr {$y_shield - [um 0.1]}] [expr {$x_tie + [um 0.1]}] [expr {$y_shield + [um 0.1]}]
+        rect metal1 [expr {$x_tie - [um 0.16]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.16]}] [expr {$y_shield + [um 0.2]}]
+        rect metal2 [expr {[lindex [lsort -integer $span(down,$tie)] end]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.3]}] [expr {$y_tie + [um 0.22]}]
+        via1 $x_tie $y_tie
     }
 
     # body tap above the upper buses
@@ -498,7 +512,7 @@ proc channel {x0 tracks ports} {
 # with both Rz units and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
 # array
 set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
-set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp inn vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b}
+set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b inn}
 set x_rows [um 32]
 set y [um 0]
 
@@ -539,7 +553,7 @@ foreach unit [split [string repeat ABBA [expr {$pair_units / 2}]] ""] {
     lappend pair [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
 }
 lassign [row $x_rows $y [concat [list {pair/1 dummy vdd}] $pair [list {pair/1 dummy vdd}]] \
-    {n vdd}] x_end y
+    {n vdd} {inn tail}] x_end y
 
 # M1c in a well of its own, tied to its source d1
 lassign [row $x_rows $y [list {cascode vbpc d1 n1}] {n d1}] x_end y
