@@ -119,6 +119,22 @@ C {devices/lab_pin.sym} 2700 230 2 0 {name=l308 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=Cbc_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 170 2 0 {name=l309 lab=vbpc}
 C {devices/lab_pin.sym} 2800 230 2 0 {name=l310 lab=vss}
+T {q decoupling, keeps the replica level through the hold edge} 2360 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=Cq_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 470 2 0 {name=l601 lab=q}
+C {devices/lab_pin.sym} 2400 530 2 0 {name=l602 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 500 0 0 {name=Cq_2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 470 2 0 {name=l603 lab=q}
+C {devices/lab_pin.sym} 2500 530 2 0 {name=l604 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=Cq_3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 470 2 0 {name=l605 lab=q}
+C {devices/lab_pin.sym} 2600 530 2 0 {name=l606 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=Cq_4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 470 2 0 {name=l607 lab=q}
+C {devices/lab_pin.sym} 2700 530 2 0 {name=l608 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 500 0 0 {name=Cq_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 470 2 0 {name=l609 lab=q}
+C {devices/lab_pin.sym} 2800 530 2 0 {name=l610 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -300 -470 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -300 -440 0 0 {name=p3 lab=vbp}
