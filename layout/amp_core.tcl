@@ -6,13 +6,13 @@ array set size {
     mirror   {nfet_01v8_lvt     32    1    4}
     mirrorc  {nfet_01v8         32    0.5  8}
     output   {nfet_01v8_lvt     16    0.5  2}
-    s1n      {nfet_01v8_lvt     6     0.15 1}
-    s1p      {pfet_01v8_lvt     12    0.35 1}
-    s3n      {nfet_01v8_lvt     6     0.15 1}
-    s3p      {pfet_01v8_lvt     12    0.35 1}
+    s1n      {nfet_01v8_lvt     100   0.15 10}
+    s1p      {pfet_01v8_lvt     400   0.35 40}
+    s3n      {nfet_01v8_lvt     40    0.15 8}
+    s3p      {pfet_01v8_lvt     80    0.35 16}
     s2n      {nfet_01v8_lvt     2.2   0.15 1}
     s2p      {pfet_01v8_lvt     0.42  0.35 1}
-    gatecap  {pfet_01v8_lvt     4     0.5  1}
+    gatecap  {pfet_01v8_lvt     6     1    1}
     unitcap  {cap_mim_m3_1      10    10   1}
     rz       {res_high_po_5p73  5.73  4.5  1}
     rd       {res_high_po_1p41  1.41  12   1}
