@@ -5,7 +5,6 @@ hold step from 0.5 V to 1.3 V into 2 pF behind the ADC's sampling switch
 .include ../build/netlist/sampler.spice
 .include ../build/netlist/phase_gen.spice
 .include ../spice/amp_core.spice
-.include ../spice/track_hold.spice
 .include fixture.spice
 
 * kit buffer strong enough for the switch gates
@@ -28,7 +27,12 @@ xdriver clock_source clk vdd 0 clock_driver
 vsignal signal 0 pwl(0 0.5 201n 0.5 202n 1.3)
 rsource signal vin 1k
 
-xdut vdd 0 vin vref iref clk en vout track_hold
+* track_hold's blocks at the deck's own level: signoff renames the drawn
+* core's inner nets (xcore.xcomp.c) only for an instance placed here
+xbias iref en vbp vbnc vbpc vdd 0 bias_mirror
+xphase clk en p1 p1b p1a p1ab p2 p2b vdd 0 phase_gen
+xcore vref inn vout vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd 0 amp_core
+xsampler vin inn vout p1 p1b p1a p1ab p2 p2b vdd 0 sampler
 
 * adc switch: leaves vout 1 ns after clk rises, precharges to vref while away,
 * rejoins vout 25 ns before clk falls
@@ -48,11 +52,11 @@ xload adc_top 0 adc_load
 
 .control
 set num_threads=1
-save vout clk xdut.xcore.xcomp.c adc_top
+save vout clk xcore.xcomp.c adc_top
 tran 20p 650n 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata step_adc.txt v(adc_top) v(vout) v(xdut.xcore.xcomp.c) v(clk)
+wrdata step_adc.txt v(adc_top) v(vout) v(xcore.xcomp.c) v(clk)
 
 * the capacitor must come back at vref, and be on vout before the hold
 meas tran precharged find v(adc_top) at=274n
@@ -61,7 +65,7 @@ echo adc_precharged_v = $&precharged
 echo adc_joined_v = $&joined
 
 meas tran held_before find v(vout) at=295n
-meas tran c_at_end find v(xdut.xcore.xcomp.c) at=645n
+meas tran c_at_end find v(xcore.xcomp.c) at=645n
 meas tran vout_at_end find v(vout) at=645n
 let c_gap = 1000 * (c_at_end - vout_at_end)
 echo c_gap_mv = $&c_gap
