@@ -165,3 +165,15 @@ Settling with the wider switches
 
 ADC's switch on vout
    The step and sample decks with the ADC's switch (step_adc, sample_adc) miss in this revision for the same doublet: step_adc.settle_ns 116.4 ns at ss_hot, sample_adc.held_error_mv 10.4 mV at tt and 14.1 mV at ss_hot, worst on the 0.5 V sample after a 1.3 V hold. The capacitance of the switch itself sits on vout and is not matched at c, so the overshoot grows with the switch: in the trial with ideal Rd and Rz, a 60/120 transmission gate gave 2.13% and a 180/360 gate 5.17%, against 0.73% with no switch. The bench switch is therefore 20/40 (about 0.2 kOhm at tt), which in that trial gave 52.9 ns and 1.26% at tt, 63.5 ns and 1.23% at ss_hot, and held errors of 1.95 mV at tt and 1.68 mV at ss_hot.
+
+Layout of amp_core
+------------------
+
+Floating dummy capacitors
+   The first extracted netlist had the ring of dummy MIM units shorted plate to plate but tied to nothing, and ngspice found a singular matrix at the ring's net in the operating point of the core's gain deck. The ring is now joined on metal4 from unit to unit and tied to vss at the channel, so both plates of every dummy sit on vss and LVS still drops them.
+
+Tap distance in tall rows
+   With one tap strip above each row, Magic's full rules reported p-diffusion more than 15 um from an n-tap (LU.3) in the PMOS switch row, whose 12 um fingers put the bottom of the diffusion far below the tap. A trial with other sizes gave the same for n-diffusion in the output row (LU.2), where the 12 um resistor Rd sets the row's height. Every row now has a second tap strip under its devices, joined to the upper tap by local interconnect at the row's left end.
+
+Ground rejection with the extracted core
+   With amp_core extracted, the ground bench gave 29.4 dB at tt, where the same branch's schematic (without the estimated wire loads) gives 32.2 dB. The extracted netlist put 5.6 fF from inn to vdd, 3.2 fF to d2, which follows vss through the mirror, and 0.6 fF to vss, together about 0.9% of Cs on plate B against the 0.4% that the plan allows for all of plate B's coupling. A local interconnect shield tied to the tail under M2's gate bus, with the inn track moved next to the rows, brought inn to vdd down to 4.7 fF and gave 29.6 dB. Most of what is left comes from the metal1 straps that join M2's gate contacts just above the source and drain stripes.

@@ -266,16 +266,6 @@ C {devices/lab_pin.sym} 180 1400 0 0 {name=l186 lab=br}
 C {devices/lab_pin.sym} 220 1370 2 0 {name=l187 lab=vdd}
 C {devices/lab_pin.sym} 220 1430 2 0 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 220 1400 2 0 {name=l189 lab=vdd}
-T {estimated wiring until layout, c as vout, plates twice the sampler} 1960 480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 560 0 0 {name=Cwire_c value=20f}
-C {devices/lab_pin.sym} 2000 530 2 0 {name=l190 lab=c}
-C {devices/lab_pin.sym} 2000 590 2 0 {name=l191 lab=vss}
-C {devices/capa.sym} 2100 560 0 0 {name=Cwire_ar value=30f}
-C {devices/lab_pin.sym} 2100 530 2 0 {name=l192 lab=ar}
-C {devices/lab_pin.sym} 2100 590 2 0 {name=l193 lab=vss}
-C {devices/capa.sym} 2200 560 0 0 {name=Cwire_br value=10f}
-C {devices/lab_pin.sym} 2200 530 2 0 {name=l194 lab=br}
-C {devices/lab_pin.sym} 2200 590 2 0 {name=l195 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=n1}
 C {devices/iopin.sym} -300 -470 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -300 -440 0 0 {name=p3 lab=vin}

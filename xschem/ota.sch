@@ -106,10 +106,6 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l73 lab=n1}
 C {devices/lab_pin.sym} 2020 170 2 0 {name=l74 lab=out}
 C {devices/lab_pin.sym} 2020 230 2 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 200 2 0 {name=l76 lab=vss}
-T {estimated wiring of vout until layout} 2260 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -60 0 0 {name=Cwire value=20f}
-C {devices/lab_pin.sym} 2300 -90 2 0 {name=l77 lab=out}
-C {devices/lab_pin.sym} 2300 -30 2 0 {name=l78 lab=vss}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -470 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -440 0 0 {name=p3 lab=out}
