@@ -51,6 +51,9 @@ Settling at ss_hot
 Tail from the cascode bias
    With the wider S1 the tail at 80 ns was 0.45 mV at ss_hot. The hold edge kicks vbpc through M1c's gate, and vbpc's replica node q recovered through Rq (25 kOhm) in about 50 ns, which moved M1's V_SD and so the pair's offset while vout settled. 1 pF of MIM from q to vss holds the replica level, and the tail is 0.13 mV at ss_hot.
 
+Tail from the cascode bias, extracted
+   With amp_core extracted the step's tail at 80 ns was 0.37 mV at tt, where the schematic gave 0.05 mV. Both dropped vbpc by about 45 mV at the hold edge, but the extracted core slews a little longer, and q then came back through Rq with the 50 ns of Rq (25 kOhm) against the 2 pF of Cq and Cbc, so at 80 ns q was still 4.2 mV low against 1.2 mV on the schematic. The replica branch now carries 40 uA in place of 10 uA, with Rq at a quarter (L = 6.75), MNR four times as wide and MPQ at 72/1, which costs 54 uW. ``signoff sim`` step with the extracted core then gave 0.08 mV at tt, 0.05 mV at ss_cold, 0.25 mV at ss_hot and 0.14 mV at ff_hot.
+
 Settling under mismatch
    The first circuit failed the mismatch rows at every drawn corner (up to 181.9 ns at ss_hot). c had no DC feedback, so its offset from vout was the comp stage's input offset times its own gain of about 35 dB, and the gain bench's k_pct spanned -11% to +5% over its seeds. The fix is Rd from c to vout and Rz in series with Cc, both kit poly resistors. Measured before any other change (N = 1, ``signoff sim`` of gain and step, 20 seeds): the c offset at three sigma went from -373 to +314 mV to -26 to +22 mV at tt, the worst settling under mismatch from 166.5 to 46.4 ns at tt and from 181.9 to 55.3 ns at ss_hot, the worst overshoot under mismatch from 1.25% to 0.30% at tt, and the tail at 80 ns from 0.20 to 0.004 mV at tt and from 0.70 to 0.031 mV at ss_hot. Hold PM moved from 80.8 to 79.5 deg at tt.
 

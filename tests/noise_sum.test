@@ -178,6 +178,75 @@ test noise_sum-2.17 {missing option} -body {
     failure [run noise_sum.tcl -file [terms]] {*missing option -hold*}
 } -result ok
 
+# an extracted core: devices named by number, found by their own nets
+proc core_netlist {{devices ""}} {
+    if {$devices eq ""} {
+        set devices "X0 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5\nX1 vdd vbp\n+ out vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX3 c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX4 out c vss sky130_fd_pr__res_high_po_1p41 l=12\n"
+    }
+    scratch ".subckt amp_core out c n1 vbp vdd vss\n$devices.ends\n"
+}
+
+proc core_deck {} {
+    scratch "* deck\nxcore out c n1 vbp vdd 0 amp_core\n.control\nxfake a b\n.endc\n"
+}
+
+proc core_hold {args} {
+    raw [dict merge {
+        v(onoise_total) 67.08203932499369e-6
+        v(onoise_total.m.xcore.x0.msky130_fd_pr__nfet_01v8_lvt) 30e-6
+        v(onoise_total.m.xcore.x1.msky130_fd_pr__pfet_01v8) 24e-6
+        v(onoise_total.m.xcore.x2.msky130_fd_pr__pfet_01v8) 32e-6
+        v(onoise_total.m.xcore.x3.msky130_fd_pr__pfet_01v8) 20e-6
+        v(onoise_total_r.xcore.x4.x0.rbody) 40e-6
+    } $args]
+}
+
+proc core_groups {} {
+    groups "second xcore.x*@g=n1\noutput xcore.x*@g=vbp,sd=out\ncopy xcore.x*@g=vbp,sd=c\nrd xcore.x*@model=sky130_fd_pr__res_*,any=out\n"
+}
+
+test noise_sum-3.1 {extracted devices grouped by their nets, drain and source in either order} -body {
+    set result [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "[core_netlist] [core_deck]"]
+    list [expect $result second_hold_uv 30 1e-6] \
+        [expect $result output_hold_uv 40 1e-6] \
+        [expect $result copy_hold_uv 20 1e-6] \
+        [expect $result rd_hold_uv 40 1e-6] \
+        [expect $result xcore_x4_hold_uv 40 1e-6]
+} -result {ok ok ok ok ok}
+
+test noise_sum-3.2 {a poly resistor of the netlist missing from the noise} -body {
+    set hold [raw {
+        v(onoise_total) 53.85164807134504e-6
+        v(onoise_total.m.xcore.x0.msky130_fd_pr__nfet_01v8_lvt) 30e-6
+        v(onoise_total.m.xcore.x1.msky130_fd_pr__pfet_01v8) 24e-6
+        v(onoise_total.m.xcore.x2.msky130_fd_pr__pfet_01v8) 32e-6
+        v(onoise_total.m.xcore.x3.msky130_fd_pr__pfet_01v8) 20e-6
+    }]
+    failure [sum [terms] $hold $hold [core_groups] -netlist "[core_netlist] [core_deck]"] {*resistor xcore.x4 is not in the hold noise*}
+} -result ok
+
+test noise_sum-3.3 {a net condition without a netlist} -body {
+    failure [sum [terms] [core_hold] [core_hold] [core_groups]] {*names nets, which needs -netlist*}
+} -result ok
+
+test noise_sum-3.4 {a noise device that the netlist does not hold} -body {
+    set netlist [core_netlist "X0 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5\nX4 out c vss sky130_fd_pr__res_high_po_1p41 l=12\n"]
+    failure [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "$netlist [core_deck]"] {*xcore.x1 has no instance x1*}
+} -result ok
+
+test noise_sum-3.5 {a missing netlist file} -body {
+    failure [sum [terms] [core_hold] [core_hold] [core_groups] -netlist [file join $here cases no_such.spice]] {*no netlist file*}
+} -result ok
+
+test noise_sum-3.6 {a garbled net condition} -body {
+    failure [sum [terms] [core_hold] [core_hold] [groups "all xcore.x*@gate=n1\n"] -netlist "[core_netlist] [core_deck]"] {*condition 'gate=n1' is not term=net*}
+} -result ok
+
+test noise_sum-3.7 {a subcircuit without .ends} -body {
+    set netlist [scratch ".subckt amp_core out c n1 vbp vdd vss\nX0 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt\n"]
+    failure [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "$netlist [core_deck]"] {*subcircuit amp_core has no .ends*}
+} -result ok
+
 foreach path $scratchFiles {
     file delete $path
 }

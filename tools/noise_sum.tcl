@@ -110,6 +110,157 @@ proc device_noise {values path} {
     return [list [dict get $values v(onoise_total)] $devices]
 }
 
+# subcircuits and top-level instances of the run's netlist files, in lower case as ngspice reads them
+proc read_netlist {paths} {
+    set netlist [dict create top {}]
+    foreach path $paths {
+        set joined {}
+        foreach line [split [slurp_file $path "netlist"] \n] {
+            if {[string index $line 0] eq "+" && [llength $joined]} {
+                lset joined end "[lindex $joined end] [string range $line 1 end]"
+            } else {
+                lappend joined $line
+            }
+        }
+        set scope ""
+        set control 0
+        foreach line $joined {
+            set fields [regexp -all -inline {\S+} [string tolower $line]]
+            set head [lindex $fields 0]
+            if {$head eq "" || [string index $head 0] eq "*"} {
+                continue
+            }
+            if {$head eq ".control"} {
+                set control 1
+            } elseif {$head eq ".endc"} {
+                set control 0
+            } elseif {$control} {
+            } elseif {$head eq ".subckt"} {
+                if {$scope ne ""} {
+                    error "$path: subcircuit [lindex $fields 1] opens inside $scope"
+                }
+                set scope [lindex $fields 1]
+                if {$scope eq ""} {
+                    error "$path: .subckt without a name"
+                }
+                # the first definition of a name stands, as the run's include order gives it
+                if {[dict exists $netlist subckt $scope]} {
+                    set scope "#skip"
+                } else {
+                    dict set netlist subckt $scope {}
+                }
+            } elseif {$head eq ".ends"} {
+                if {$scope eq ""} {
+                    error "$path: .ends outside a subcircuit"
+                }
+                set scope ""
+            } elseif {[string index $head 0] eq "x"} {
+                set nodes {}
+                foreach field [lrange $fields 1 end] {
+                    if {[string first = $field] >= 0} {
+                        break
+                    }
+                    lappend nodes $field
+                }
+                if {[llength $nodes] < 2} {
+                    error "$path: instance $head has no subcircuit name: $line"
+                }
+                set entry [list [lindex $nodes end] [lrange $nodes 0 end-1]]
+                if {$scope eq ""} {
+                    dict set netlist top $head $entry
+                } elseif {$scope ne "#skip"} {
+                    dict set netlist subckt $scope $head $entry
+                }
+            }
+        }
+        if {$scope ne ""} {
+            error "$path: subcircuit $scope has no .ends"
+        }
+    }
+    if {![dict size [dict get $netlist top]]} {
+        error "the netlist files [join $paths {, }] place no instance at the top level"
+    }
+    return $netlist
+}
+
+# model and local nets of the instance at a dotted path
+proc instance_of {netlist path} {
+    set scope [dict get $netlist top]
+    set parts [split $path .]
+    while {1} {
+        set part [lindex $parts 0]
+        if {![dict exists $scope $part]} {
+            error "netlist: $path has no instance $part"
+        }
+        lassign [dict get $scope $part] model nodes
+        set parts [lrange $parts 1 end]
+        if {![llength $parts]} {
+            return [list $model $nodes]
+        }
+        if {![dict exists $netlist subckt $model]} {
+            error "netlist: $path passes through $part, an instance of $model, which is no subcircuit of the netlist"
+        }
+        set scope [dict get $netlist subckt $model]
+    }
+}
+
+# kit poly resistors below the top level, by dotted path
+proc netlist_resistors {netlist {scope ""} {prefix ""}} {
+    if {$scope eq ""} {
+        set scope [dict get $netlist top]
+    }
+    set found {}
+    dict for {name entry} $scope {
+        lassign $entry model nodes
+        if {[dict exists $netlist subckt $model]} {
+            lappend found {*}[netlist_resistors $netlist [dict get $netlist subckt $model] $prefix$name.]
+        } elseif {[string match sky130_fd_pr__res_* $model]} {
+            lappend found $prefix$name
+        }
+    }
+    return $found
+}
+
+# a pattern is a path glob, optionally with @term=net conditions on the device's
+# own nets: d, g, s, b by position, sd for drain or source, any for any pin, model
+proc device_matches {pattern device netlist} {
+    set at [string first @ $pattern]
+    if {$at < 0} {
+        return [string match $pattern $device]
+    }
+    if {![string match [string range $pattern 0 $at-1] $device]} {
+        return 0
+    }
+    if {$netlist eq ""} {
+        error "pattern $pattern names nets, which needs -netlist"
+    }
+    lassign [instance_of $netlist $device] model nodes
+    foreach condition [split [string range $pattern $at+1 end] ,] {
+        if {![regexp {^(d|g|s|b|sd|any|model)=(\S+)$} $condition -> term net]} {
+            error "pattern $pattern: condition '$condition' is not term=net with term d, g, s, b, sd, any or model"
+        }
+        switch $term {
+            d {set pins [lrange $nodes 0 0]}
+            g {set pins [lrange $nodes 1 1]}
+            s {set pins [lrange $nodes 2 2]}
+            b {set pins [lrange $nodes 3 3]}
+            sd {set pins [list [lindex $nodes 0] [lindex $nodes 2]]}
+            any {set pins $nodes}
+            model {set pins [list $model]}
+        }
+        set hit 0
+        foreach pin $pins {
+            if {$pin ne "" && [string match $net $pin]} {
+                set hit 1
+            }
+        }
+        if {!$hit} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc read_groups {path} {
     set groups {}
     set number 0
@@ -135,7 +286,7 @@ proc read_groups {path} {
 }
 
 # mean-square voltage of every group, first matching group wins
-proc group_noise {devices groups path} {
+proc group_noise {devices groups path netlist} {
     set sums [dict create]
     dict for {group patterns} $groups {
         dict set sums $group 0.0
@@ -144,7 +295,7 @@ proc group_noise {devices groups path} {
         set home ""
         dict for {group patterns} $groups {
             foreach pattern $patterns {
-                if {[string match $pattern $device]} {
+                if {[device_matches $pattern $device $netlist]} {
                     set home $group
                     break
                 }
@@ -164,9 +315,9 @@ proc group_noise {devices groups path} {
     return $sums
 }
 
-proc phase_noise {path groups} {
+proc phase_noise {path groups netlist} {
     lassign [device_noise [read_raw $path] $path] total devices
-    set sums [group_noise $devices $groups $path]
+    set sums [group_noise $devices $groups $path $netlist]
     set grouped 0.0
     dict for {group square} $sums {
         set grouped [expr {$grouped + $square}]
@@ -179,7 +330,7 @@ proc phase_noise {path groups} {
 
 proc noise_sum {arguments} {
     set options [waveform::options $arguments {
-        -file {} -hold {} -track {} -groups {} -resistors {}
+        -file {} -hold {} -track {} -groups {} -resistors {} -netlist {}
     }]
     waveform::require $options -file -hold -track -groups
     set path [dict get $options -file]
@@ -200,9 +351,18 @@ proc noise_sum {arguments} {
         error "temp_c $temp_c is at or below absolute zero"
     }
 
+    set netlist ""
+    set resistors [dict get $options -resistors]
+    if {[llength [dict get $options -netlist]]} {
+        set netlist [read_netlist [dict get $options -netlist]]
+        lappend resistors {*}[netlist_resistors $netlist]
+        if {![llength $resistors]} {
+            error "the netlist holds no kit poly resistor to check"
+        }
+    }
     set groups [read_groups [dict get $options -groups]]
-    lassign [phase_noise [dict get $options -hold] $groups] hold holdSums holdDevices
-    lassign [phase_noise [dict get $options -track] $groups] track trackSums trackDevices
+    lassign [phase_noise [dict get $options -hold] $groups $netlist] hold holdSums holdDevices
+    lassign [phase_noise [dict get $options -track] $groups $netlist] track trackSums trackDevices
 
     set boltzmann 1.380649e-23
     set kelvin [expr {$temp_c + 273.15}]
@@ -217,8 +377,9 @@ proc noise_sum {arguments} {
         lappend figures ${group}_track_uv [expr {1e6 * sqrt($square) / $beta}]
     }
 
-    # ngspice drops the noise of some poly resistors, so each listed one must show some
-    foreach resistor [dict get $options -resistors] {
+    # ngspice drops the noise of some poly resistors, so each listed one and each
+    # one in the netlist must show some
+    foreach resistor [lsort -unique $resistors] {
         if {![dict exists $holdDevices $resistor]} {
             error "resistor $resistor is not in the hold noise"
         }

@@ -74,16 +74,20 @@ C {devices/lab_pin.sym} 1020 -230 2 0 {name=l46 lab=vbnc}
 C {devices/lab_pin.sym} 1020 -170 2 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 -200 2 0 {name=l48 lab=vss}
 T {cascode gate, tracks n1 plus 0.25 V less V_SG of M1c} 1160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPQ L=1 W=48 nf=3 model=pfet_01v8 spiceprefix=X}
+T {90 uA, 40 of them in Rq} 1160 260 0 0 0.15 0.15 {}
+T {0.25 V at 40 uA, low enough
+that q recovers within the hold} 1360 260 0 0 0.15 0.15 {}
+T {M6 unit current density} 1560 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPQ L=1 W=72 nf=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l201 lab=vbp}
 C {devices/lab_pin.sym} 1220 170 2 0 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l203 lab=q}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 200 0 0 {name=Rq L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 200 0 0 {name=Rq L=6.75 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 170 2 0 {name=l205 lab=q}
 C {devices/lab_pin.sym} 1400 230 2 0 {name=l206 lab=r}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l207 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MNR L=0.5 W=3.2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MNR L=0.5 W=12.8 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l208 lab=r}
 C {devices/lab_pin.sym} 1620 170 2 0 {name=l209 lab=r}
 C {devices/lab_pin.sym} 1620 230 2 0 {name=l210 lab=vss}
