@@ -54,7 +54,7 @@ test:
 	tclsh tests/all.tcl
 
 # outside CI: each block's shortest bench once at every crossing, two simulations at a time
-crossings: netlists
+crossings: netlists layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@start=$$(date +%s); sim=0; table=0; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \

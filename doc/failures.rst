@@ -9,7 +9,7 @@ Amplifier
 Common-mode and ground rejection
    The first whole run gave a ground rejection of 24.5 dB at tt and 6.9 dB at ff_hot. With nfet_01v8 in the mirror, d2 sat well away from n1, so M1 and M2 ran at different V_SD and their output conductances differed. A common-mode change on the pair then moved n1 by about v_cm (1 - gds2/gds1). M3 and M4 became nfet_01v8_lvt, which puts d2 close to n1.
 
-   The row is still missed (31.9 dB at tt, 24.4 dB at ff_hot). A transient of the ground deck at tt with more nodes saved shows vout moving 435 uV for 20 mV on vss while inn moves 50 uV, and the tail node moving 330 uV. Two attempts were run at tt and not kept: M5 at L = 2 (W = 80 for the same saturation voltage) gave 34.4 dB, and the C_B copy tied to vss in place of vdd left the figure at 32.3 dB. The path from vss to plate B is still being taken apart.
+   The row is still missed (31.9 dB at tt, 24.4 dB at ff_hot). A transient of the ground deck at tt with more nodes saved shows vout moving 435 uV for 20 mV on vss while inn moves 50 uV, and the tail node moving 330 uV. Two attempts were run at tt and not kept: M5 at L = 2 (W = 80 for the same saturation voltage) gave 34.4 dB, and the C_B copy tied to vss in place of vdd left the figure at 32.3 dB. The path is taken apart under the ground return split below.
 
 DC gain at ff_hot
    The first whole run gave 55.6 dB at ff_hot. M1 had little V_SD left, because the tail sits at vref plus V_SG1 and n1 at V_GS6, and M4 was near triode. M1 and M2 went to L = 2 (W = 80), the mirror to lvt and vbnc was raised, which gave 63.1 dB, and with M5, M7 and M7c at L = 1 it was 65.5 dB. The gain bench at ff_hot still gave only 30.4 dB for the first stage, and its operating point showed M1 at 0.45 V V_SD against a saturation voltage of 0.30 V. Widening M6 and M6c from 6 um to 8 um a unit lowers n1, and the gain at ff_hot is now 67.5 dB.
@@ -23,7 +23,7 @@ Noise at 85 C
 
    Attempt 3, the output stage. M6 and M6c at 4/1 a unit (gm/Id about 7) gave 234 uV at tt and 247 uV at ff_hot, but n1 rose, the cascode lost its headroom and the DC gain fell to 60.2 dB at tt and 52.5 dB at ff_hot, against 66 dB. A tail of 300 uA raised the loop bandwidth and gave 262 uV, with the first stage at 36.8 dB at tt. A mirror of 32/2 gave 274 uV. None was kept.
 
-   The best figure that keeps every other row is 313.6 uV at tt, from attempt 1 with Rz split into two units. The dominant term is the second stages' (159 uV in hold, 151 uV in track): M6 alone gives 120 uV in hold, M7 70 uV and M6c 66 uV. The noise row stays pending with that figure.
+   The best figure that kept every other row on the schematic was 313.6 uV at tt, from attempt 1 with Rz split into two units. The dominant term is the second stages' (159 uV in hold, 151 uV in track): M6 alone gives 120 uV in hold, M7 70 uV and M6c 66 uV. The faster replica branch of vbpc (see the tail from the cascode bias, extracted) halved the vbpc term to 32 uV in hold, and ``signoff run signoff/track_hold.toml`` with amp_core extracted gives 278.1 uV at tt, 264.7 uV at both ss corners and 292.2 uV at ff_hot, all at 85 C, with the second stages still in front (143 uV in hold and 149 uV in track at tt). The noise row stays pending with 292.2 uV at ff_hot.
 
 First-stage gain with the n1-side cascode
    The plan asks for A1 of at least 46 dB at every corner from a PMOS cascode M1c on the n1 side. Between the tail (vref plus V_SG1) and n1 (V_GS6) four devices share the room, M1 and M1c above n1 and M4c and M4 below it. M1's own overdrive cancels from the upper budget, which leaves 0.5 V plus the pair's threshold less M6's V_GS, its overdrive and M1c's, about 0.1 V at tt for two margins. With the 80/0.5 pair, M1c of 80/0.5 and the pair's bodies on the tail, A1 was 32 dB at tt, because M1 (gm/gds 6.4) and M1c sat at the edge of saturation. These changes, each run with ``signoff sim`` gain at the four corners, brought it to 47.5 dB at tt, 54.4 dB at ss_cold, 43.8 dB at ss_hot and 37.9 dB at ff_hot:
@@ -34,7 +34,7 @@ First-stage gain with the n1-side cascode
    - M1c at 160/1, since 320/2 gave 50.0 dB at tt but its gate capacitance on the source node cut the hold PM to 72.5 deg;
    - a vbnc diode of the cascodes' own type (nfet_01v8, 0.42/0.8), which keeps about 0.25 V across M4 at every corner where the old weak diode squeezed M4c at ff_hot.
 
-   At ff_hot tail minus n1 is 0.50 V against saturation voltages of 0.19 V for M1 and 0.19 V for M1c, so neither has the margin for a high output resistance, and the first_stage_gain row stays pending at ss_hot and ff_hot. With the bodies back on the tail the room at ff_hot is 0.41 V and M1 goes into triode (25.1 dB).
+   At ff_hot tail minus n1 is 0.50 V against saturation voltages of 0.19 V for M1 and 0.19 V for M1c, so neither has the margin for a high output resistance, and the first_stage_gain row stays pending at ss_hot and ff_hot. ``signoff run signoff/track_hold.toml`` with amp_core extracted gives 47.4 dB at tt, 54.3 dB at ss_cold, 43.9 dB at ss_hot and 37.7 dB at ff_hot. With the bodies back on the tail the room at ff_hot is 0.41 V and M1 goes into triode (25.1 dB).
 
 Cascode gate kicked at the hold edge
    With vbpc from a 10 uA diode, the step overshot by 6.3% at tt and 16.7% with a 300 uA tail, where the first circuit gave 0.05%. When S3 closes, plate B drops to about -0.1 V, M1 turns off and its drain d1 falls, and M1c's gate capacitance pulled vbpc from 0.32 V down to -0.04 V and then up to 0.70 V as M1 came back. The replica branch now carries 50 uA, so that vbpc sees about 1 kOhm, and 1 pF of MIM holds it. The overshoot is 0.04% at tt and 0.14% at ff_hot.
@@ -153,6 +153,17 @@ Split of the ground path
    ff_hot is worse because the first stage loses its gain there. The lvt pair's V_SG falls from 0.73 V to 0.59 V, so the tail sits at 1.09 V, while n1 (V_GS6) falls only from 0.65 V to 0.61 V. M1's V_SD drops from 0.58 V to 0.48 V while its saturation voltage rises from 0.24 V to 0.29 V at 85 C, and M2 keeps 0.14 V of margin (0.43 V against 0.29 V). The pair's output conductances rise from 5.1 and 5.9 uS to 9.9 and 15.0 uS, gm1 falls from 502 to 435 uS, and the gain bench's first_stage_db falls from 39.1 dB to 32.0 dB. The three main terms rest on gds/gm of the pair or on 1/A1, so each grows 2.3 to 3 times.
 
    The mirror and tail terms have the opposite sign to the output and comp stages' term. A cascode on the n1 side alone divides the output term by the rise of A1 but leaves gds2/gm1. Adding the split's terms with the output and comp stages' term cut five times gives about 10% at vout at ff_hot, worse than now. This is a sum of the figures above, not a simulation. M2's drain needs the same treatment as M1's, or the mirror term must be cut otherwise.
+
+Ground rejection after the split
+   The plan's cure was then built: M1c on the pair's n1 side for A1 (see the first-stage gain above), the NMOS side of bias_mirror cascoded (MO2 over MO1), and one vss return. Each attempt ran ``signoff sim signoff/track_hold.toml ground`` at tt, ss_cold, ss_hot and ff_hot, in that order below.
+
+   Attempt 1, M1c alone with the pair's bodies on vdd, on the schematic: 29.7, 26.2, 34.4 and 37.3 dB. ff_hot, the worst corner before, now passes, and ss_cold becomes the worst.
+
+   Attempt 2, a second cascode M2c on the d2 side, so that both pair drains see the same V_SD, on the schematic. With the bodies on the tail it gave 26.9, 35.8, 24.3 and 15.3 dB, with the bodies on vdd 23.3, 24.1, 23.5 and 21.4 dB. The single cascode with the bodies on the tail gave 17.5, 37.9, 12.5 and 7.3 dB. The stack between the tail and n1 has no room for a second cascode (see the first-stage gain above), and none of these was kept.
+
+   Attempt 3, the NMOS side filtered: 25 kOhm of res_high_po_0p35 and 1 pF of MIM on the gate of MO1, on a copy of the bias_mirror netlist with amp_core extracted. It gave 28.47 dB at tt and 25.01 dB at ss_cold, against 28.49 and 25.01 dB without it, so the NMOS side carries no share of the row, as the split found (1.25% at tt). It was not kept.
+
+   The kept circuit is attempt 1 with the later sizes. ``signoff run signoff/track_hold.toml`` with amp_core extracted gives 28.5 dB at tt, 25.0 dB at ss_cold, 37.9 dB at ss_hot and 34.7 dB at ff_hot, so the row stays pending with 25.0 dB at ss_cold. The extracted core loses about 3.7 dB at tt against its schematic (see the layout notes).
 
 Crossings on the current circuit
    The first run of ``make crossings`` on this circuit missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
