@@ -13,7 +13,7 @@ CROSSING_FIGURES := \
   phases.nonoverlap_rise_min_ns phases.delay_max_ns phases.parked_ok phases.phase_current_ua \
   switches.ron_max_kohm switches.ron_s1_max_kohm switches.ron_s3_max_kohm switches.headroom_mv \
   switches.m5_headroom_mv switches.m7_headroom_mv switches.m7c_headroom_mv \
-  gain.gain_db gain.gain_1v3_db gain.first_stage_db gain.second_stage_db gain.k_pct \
+  gain.gain_db gain.gain_1v3_db gain.a1_db gain.second_stage_db gain.k_pct \
   gain.tau_out_ns gain.c_offset_mv \
   loop.pm_hold_deg loop.pm_track_deg loop.crossover_hold_mhz loop.crossover_track_mhz \
   step.start_ns step.settle_ns step.overshoot_pct step.tail_mv step.c_gap_mv

@@ -165,8 +165,12 @@ Ground rejection after the split
 
    The kept circuit is attempt 1 with the later sizes. ``signoff run signoff/track_hold.toml`` with amp_core extracted gives 28.5 dB at tt, 25.0 dB at ss_cold, 37.9 dB at ss_hot and 34.7 dB at ff_hot, so the row stays pending with 25.0 dB at ss_cold. The extracted core loses about 3.7 dB at tt against its schematic (see the layout notes).
 
-Crossings on the current circuit
-   The first run of ``make crossings`` on this circuit missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
+   The cause at ss_cold was read from the run folder's ground deck with more nodes saved (ngspice alone, amp_core extracted), fitting the 100 kHz tone over the hold. vout moves 1088 uV against the bench ground, opposite to vss, and the pair's tail node 3980 uV, in phase with vss, while inn moves 293 uV and n1 350 uV against vss. The pair's bodies sit on vdd, which rides on vss, so the body effect moves V_SG1 and the tail by a fifth of the disturbance, and M2's gate capacitance carries that move onto the floating plate B. Bodies on the tail stop that move but cost the room that A1 needs at ss_hot and ff_hot (attempt 2). A body potential that follows the tail from above, which would keep both, was not tried.
+
+Crossings
+   The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
+
+   On the drawn core, ``make crossings`` met every crossing figure against the rows it stands for except A1 at the fast-PMOS cases (see doc/crossings.rst) and the settling tail at fs (0.40 mV at 80 ns, settling 61.4 ns). The step deck of that run, with more nodes saved, shows the loop itself slower at fs (vout still 103 mV low 20 ns into the hold, against the hold crossover of 28.9 MHz), while vbpc and q come back from the hold edge's kick with about 24 ns. q is still 0.92 mV low at 80 ns, and at tt about a tenth of q's error reached vout, so q accounts for about 0.1 mV of the tail by that ratio. The case is listed in signoff/pending as crossing_fs_tail.
 
 Switches and phase lines
 ------------------------
