@@ -245,7 +245,7 @@ Misses
 
 Two figures miss the row they stand for.
 
-- step.tail_mv at fs, 0.40 mV. The hold loop is slowest there (28.9 MHz), and vbpc still recovers from the hold edge's kick. It is listed in signoff/pending as crossing_fs_tail, and doc/failures.rst gives the cause under crossings.
+- step.tail_mv at fs, 0.40 mV. The hold loop is slowest there (28.9 MHz), and vbpc still recovers from the hold edge's kick. It is listed in signoff/pending as crossing_fs_tail, and the design failures give the cause under crossings.
 - gain.a1_db at ff_hot_low (33.8 dB), fs (33.5 dB) and ff_passives_high (43.1 dB). These are the fast-PMOS-threshold cases of the first_stage_gain row, which is pending at ss_hot and ff_hot for want of room between the tail and n1. They are listed in signoff/pending as crossing_first_stage_gain.
 
 ff_passives_high keeps the tail within its row by 11 uV (0.289 mV), and the DC gain at ff_hot_low and fs keeps 4.4 and 4.6 dB.

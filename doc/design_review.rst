@@ -98,7 +98,7 @@ A second reading of the plan gave four more cases. Each was checked by the short
    * - R14
      - The noise budget leaves out the output and compensation stages. Cc does not enclose M6 and M7, so only the outer loop suppresses their noise, and M6c and M7c reach vout through n1 as strongly. The estimate adds 150 to 190 uV in hold alone.
      - blocks noise
-     - N = 0.5 (R19), and the levers recorded in doc/failures.rst under noise at 85 C.
+     - N = 0.5 (R19), and the levers recorded in the design failures under noise at 85 C.
      - noise bench, term by term from per-device totals: the second stages give 143 uV in hold and 149 uV in track at tt, of 278.1 uV. The case holds; noise is pending.
    * - R15
      - The ADC's sampling capacitor must leave vout to convert. If it rejoins vout at the start of a hold with the old sample on it, vout jumps while c does not, and the difference decays with R2 times C_out, leaving 10 to 19 mV after 75 ns.
@@ -144,7 +144,7 @@ The plan's section on changes after the first circuit was reviewed once more by 
      - ff_hot: M6 and M6c are referred to vss while n1 is set against the mirror, so the loop moves n1 at an input error of the ground disturbance over A1. At A1 of 39 dB this path alone gives 37 dB.
      - risks ground rejection
      - A1 of at least 46 dB at every corner by a PMOS cascode on the pair's n1 side.
-     - gain.a1_db (own row first_stage_gain): 47.4 dB at tt, 54.3 dB at ss_cold, 43.9 dB at ss_hot, 37.7 dB at ff_hot. ground.rejection_db: 28.5, 25.0, 37.9 and 34.7 dB. Both pending after the attempts in doc/failures.rst.
+     - gain.a1_db (own row first_stage_gain): 47.4 dB at tt, 54.3 dB at ss_cold, 43.9 dB at ss_hot, 37.7 dB at ff_hot. ground.rejection_db: 28.5, 25.0, 37.9 and 34.7 dB. Both pending after the attempts recorded in the design failures.
    * - R21
      - ss_cold with S1 widened for a 70 Ohm change: 0.1 to 0.2 pF more on plate A, and S3 at 3 kOhm puts the feedback pole at 150 to 180 MHz, hold PM 68 deg with Rd.
      - risks phase margin and overshoot

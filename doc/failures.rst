@@ -170,7 +170,7 @@ Ground rejection after the split
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
 
-   On the drawn core, ``make crossings`` met every crossing figure against the rows it stands for except A1 at the fast-PMOS cases (see doc/crossings.rst) and the settling tail at fs (0.40 mV at 80 ns, settling 61.4 ns). The step deck of that run, with more nodes saved, shows the loop itself slower at fs (vout still 103 mV low 20 ns into the hold, against the hold crossover of 28.9 MHz), while vbpc and q come back from the hold edge's kick with about 24 ns. q is still 0.92 mV low at 80 ns, and at tt about a tenth of q's error reached vout, so q accounts for about 0.1 mV of the tail by that ratio. The case is listed in signoff/pending as crossing_fs_tail.
+   On the drawn core, ``make crossings`` met every crossing figure against the rows it stands for except A1 at the fast-PMOS cases (see the crossing runs) and the settling tail at fs (0.40 mV at 80 ns, settling 61.4 ns). The step deck of that run, with more nodes saved, shows the loop itself slower at fs (vout still 103 mV low 20 ns into the hold, against the hold crossover of 28.9 MHz), while vbpc and q come back from the hold edge's kick with about 24 ns. q is still 0.92 mV low at 80 ns, and at tt about a tenth of q's error reached vout, so q accounts for about 0.1 mV of the tail by that ratio. The case is listed in signoff/pending as crossing_fs_tail.
 
 Switches and phase lines
 ------------------------
