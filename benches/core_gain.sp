@@ -16,15 +16,15 @@ vp2b p2b 0 0
 
 * bias from kit devices on bench currents, as bias_mirror makes it: vbp
 * from one diode-connected output unit at its 50 uA, vbnc from a diode of
-* the cascodes' type, vbpc from a replica of n1 raised by 10 uA in a poly
+* the cascodes' type, vbpc from a replica of n1 raised by 40 uA in a poly
 * resistor, less the V_SG of a diode-connected M1c copy at 50 uA
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 ibp vbp 0 50u
 xbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 ibnc vdd vbnc 10u
-iq vdd q 60u
-xrq r q 0 sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
-xnr r r 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
+iq vdd q 90u
+xrq r q 0 sky130_fd_pr__res_high_po_0p35 L=6.75 mult=1 m=1
+xnr r r 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12.8 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 nrd=0.02266 nrs=0.02266 sa=0 sb=0 sd=0 mult=1 m=1
 xpr vbpc vbpc q q sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 ibpc vbpc 0 50u
 

@@ -91,7 +91,13 @@ foreach case 1 2 3
     echo error: loop $name: the loop gain never falls through one
     quit 1
   end
+  * a failed meas keeps the last case's value, so start from an impossible one
+  let phase_at = 1000
   meas ac phase_at find loop_phase at = crossover
+  if phase_at >= 1000
+    echo error: loop $name: no phase at the crossover
+    quit 1
+  end
   let margin = 180 + phase_at
   let crossover_mhz = crossover / 1e6
   set margin_{$name} = "$&margin"

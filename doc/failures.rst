@@ -75,6 +75,12 @@ On-resistance probe
 Quoting in post steps
    A post step names columns such as v(vout), which the shell reads as a subshell. The columns are quoted in signoff/track_hold.toml.
 
+Noise terms of the extracted core
+   The first noise run with amp_core extracted stopped in its post step, because the extracted devices are numbered (xcore.x0 onwards) and fell in no noise group, and the resistor check named the schematic's instances. The post step now reads the run's netlist and groups the extracted devices by their own nets (the gate on n1 for the output and comp drivers, for example), and every kit poly resistor in the netlist must show noise. ``signoff sim`` noise at tt then gave 278.1 uV extracted and 278.4 uV with ``--schematic``.
+
+Crossing figure renamed
+   The first ``make crossings`` on the drawn core left seven cells of its table empty, because the gain bench prints a1_db where the Makefile still asked for first_stage_db. The table tool failed on them as it should, the name was corrected, and the run was repeated.
+
 Netlists with overlapping labels
    A lab_pin placed on the same point as another pin joins both nets, and xschem then exits with status 10 while still writing a netlist. The Makefile stops on that status. It happened once while the leaves were resized (an output unit placed on a tail unit), and the netlist had joined out and tail.
 

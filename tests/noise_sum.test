@@ -89,8 +89,20 @@ test noise_sum-1.3 {temperature enters in kelvin} -body {
     expect [sum [terms temp_c -40] [hold_noise] [track_noise] [groups]] ktc_uv [expr {1e6 * sqrt(1.380649e-23 * 233.15 / 1e-12)}] 1e-3
 } -result ok
 
-test noise_sum-1.4 {a listed poly resistor is printed with its noise} -body {
-    expect [sum [terms] [hold_noise] [track_noise] [groups] -resistors xcore.xcomp.xrd] xcore_xcomp_xrd_hold_uv 50 1e-6
+# a schematic core with Rd, and the bias with Rq when asked for
+proc schematic_netlist {{bias 0}} {
+    set text ".subckt comp_stage c out vss\nxrd c out vss sky130_fd_pr__res_high_po_1p41 l=12\n.ends\n"
+    append text ".subckt amp_core c out vss\nxcomp c out vss comp_stage\n.ends\n"
+    append text ".subckt bias_mirror q r vss\nxrq r q vss sky130_fd_pr__res_high_po_0p35 l=6.75\n.ends\n"
+    append text "xcore c out 0 amp_core\n"
+    if {$bias} {
+        append text "xbias q r 0 bias_mirror\n"
+    }
+    scratch $text
+}
+
+test noise_sum-1.4 {a poly resistor of the netlist is printed with its noise} -body {
+    expect [sum [terms] [hold_noise] [track_noise] [groups] -netlist [schematic_netlist]] xcore_xcomp_xrd_hold_uv 50 1e-6
 } -result ok
 
 test noise_sum-1.5 {the first group that matches takes the device} -body {
@@ -139,14 +151,14 @@ test noise_sum-2.9 {devices that do not add up to the total} -body {
     failure [sum [terms] [hold_noise v(onoise_total) 100e-6] [track_noise] [groups]] {*the devices add up to 5.831e-05 V rms, the total is 0.0001 V rms*}
 } -result ok
 
-test noise_sum-2.10 {a listed resistor without noise} -body {
+test noise_sum-2.10 {a poly resistor of the netlist without noise} -body {
     set hold [hold_noise v(onoise_total) 30e-6 v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 0 v(onoise_total_r.xcore.xcomp.xrd.x0.rhead) 0]
     set track [track_noise v(onoise_total) 40e-6 v(onoise_total_r.xcore.xcomp.xrd.x0.rbody) 0]
-    failure [sum [terms] $hold $track [groups] -resistors xcore.xcomp.xrd] {*resistor xcore.xcomp.xrd makes no noise in hold*}
+    failure [sum [terms] $hold $track [groups] -netlist [schematic_netlist]] {*resistor xcore.xcomp.xrd makes no noise in hold*}
 } -result ok
 
-test noise_sum-2.11 {a listed resistor that is not there} -body {
-    failure [sum [terms] [hold_noise] [track_noise] [groups] -resistors xbias.xrq] {*resistor xbias.xrq is not in the hold noise*}
+test noise_sum-2.11 {a poly resistor of the netlist that the noise leaves out} -body {
+    failure [sum [terms] [hold_noise] [track_noise] [groups] -netlist [schematic_netlist 1]] {*resistor xbias.xrq is not in the hold noise*}
 } -result ok
 
 test noise_sum-2.12 {a plot that is not integrated noise} -body {
@@ -245,6 +257,16 @@ test noise_sum-3.6 {a garbled net condition} -body {
 test noise_sum-3.7 {a subcircuit without .ends} -body {
     set netlist [scratch ".subckt amp_core out c n1 vbp vdd vss\nX0 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt\n"]
     failure [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "$netlist [core_deck]"] {*subcircuit amp_core has no .ends*}
+} -result ok
+
+test noise_sum-3.8 {a subcircuit defined twice alike} -body {
+    set again [scratch ".subckt amp_core out c n1 vbp vdd vss\nX0 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5\nX1 vdd vbp out vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX3 c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1\nX4 out c vss sky130_fd_pr__res_high_po_1p41 l=12\n.ends\n"]
+    expect [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "[core_netlist] $again [core_deck]"] second_hold_uv 30 1e-6
+} -result ok
+
+test noise_sum-3.9 {a subcircuit defined a second time otherwise} -body {
+    set other [core_netlist "X0 out c vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5\n"]
+    failure [sum [terms] [core_hold] [core_hold] [core_groups] -netlist "[core_netlist] $other [core_deck]"] {*subcircuit amp_core is defined a second time with other instances*}
 } -result ok
 
 foreach path $scratchFiles {

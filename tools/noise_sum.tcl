@@ -143,15 +143,21 @@ proc read_netlist {paths} {
                 if {$scope eq ""} {
                     error "$path: .subckt without a name"
                 }
-                # the first definition of a name stands, as the run's include order gives it
+                # a name defined twice must be defined alike, or the grouping could
+                # follow the copy that ngspice does not use
                 if {[dict exists $netlist subckt $scope]} {
-                    set scope "#skip"
+                    set first [dict get $netlist subckt $scope]
+                    set scope "#again $scope"
+                    set again {}
                 } else {
                     dict set netlist subckt $scope {}
                 }
             } elseif {$head eq ".ends"} {
                 if {$scope eq ""} {
                     error "$path: .ends outside a subcircuit"
+                }
+                if {[string match "#again *" $scope] && $again ne $first} {
+                    error "$path: subcircuit [lindex $scope 1] is defined a second time with other instances"
                 }
                 set scope ""
             } elseif {[string index $head 0] eq "x"} {
@@ -168,7 +174,9 @@ proc read_netlist {paths} {
                 set entry [list [lindex $nodes end] [lrange $nodes 0 end-1]]
                 if {$scope eq ""} {
                     dict set netlist top $head $entry
-                } elseif {$scope ne "#skip"} {
+                } elseif {[string match "#again *" $scope]} {
+                    dict set again $head $entry
+                } else {
                     dict set netlist subckt $scope $head $entry
                 }
             }
@@ -330,7 +338,7 @@ proc phase_noise {path groups netlist} {
 
 proc noise_sum {arguments} {
     set options [waveform::options $arguments {
-        -file {} -hold {} -track {} -groups {} -resistors {} -netlist {}
+        -file {} -hold {} -track {} -groups {} -netlist {}
     }]
     waveform::require $options -file -hold -track -groups
     set path [dict get $options -file]
@@ -352,10 +360,10 @@ proc noise_sum {arguments} {
     }
 
     set netlist ""
-    set resistors [dict get $options -resistors]
+    set resistors {}
     if {[llength [dict get $options -netlist]]} {
         set netlist [read_netlist [dict get $options -netlist]]
-        lappend resistors {*}[netlist_resistors $netlist]
+        set resistors [netlist_resistors $netlist]
         if {![llength $resistors]} {
             error "the netlist holds no kit poly resistor to check"
         }
@@ -377,8 +385,8 @@ proc noise_sum {arguments} {
         lappend figures ${group}_track_uv [expr {1e6 * sqrt($square) / $beta}]
     }
 
-    # ngspice drops the noise of some poly resistors, so each listed one and each
-    # one in the netlist must show some
+    # ngspice drops the noise of some poly resistors, so each one in the netlist
+    # must show some
     foreach resistor [lsort -unique $resistors] {
         if {![dict exists $holdDevices $resistor]} {
             error "resistor $resistor is not in the hold noise"

@@ -97,7 +97,7 @@ The project's own rows, from the design review:
 
 loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by name. The mismatch rows are drawn at tt and both slow corners, as the specification sets them.
 
-`signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 82 devices and 15 ports matched, and dc_gain extracted from 74.4 dB (ff_hot) to 91.3 dB against 66 dB. The core measures 37437 um2.
+`signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 82 devices and 15 ports matched, and dc_gain extracted from 74.6 dB (ff_hot) to 91.6 dB against 66 dB. The core measures 37437 um2.
 
 Each configuration has a planted fault, a patch applied to a copy: in track_hold.toml the p1a predriver wired to p1's source, caught by the phase lead row at every corner, and in amp_core.toml the tap strips' diffusion contacts left out of the layout script, caught by LVS.
 
