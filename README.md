@@ -115,7 +115,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 5 min 17 s in all, of which the benches of signoff/track_hold.toml took 282 s. .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 4 min 55 s in all, of which the benches of signoff/track_hold.toml took 266 s. .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
