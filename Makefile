@@ -1,5 +1,6 @@
 XSCHEM ?= xschem
 MAGIC ?= magic
+KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias_mirror ota comp_stage sampler phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -20,7 +21,7 @@ CROSSING_FIGURES := \
 comma := ,
 space := $(subst x, ,x)
 
-.PHONY: netlists layout sim test crossings clean
+.PHONY: netlists layout sim test crossings plots clean
 
 netlists: $(NETLISTS) build/netlist/amp_core.spice
 
@@ -52,6 +53,15 @@ sim: netlists layout
 
 test:
 	tclsh tests/all.tcl
+
+# the datasheet's plots from the last sign-off run, which make sim makes
+plots: layout doc/amp_core_layout.png
+	@test -f build/signoff/track_hold/report.json || \
+	  { echo "error: no build/signoff/track_hold/report.json, run make sim first" >&2; exit 1; }
+	tclsh tools/plots.tcl -run build/signoff/track_hold -out doc/plots
+
+doc/amp_core_layout.png: build/layout/amp_core.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py
 
 # outside CI: each block's shortest bench once at every crossing, two simulations at a time
 crossings: netlists layout

@@ -46,6 +46,8 @@ set supply = "$&supply_level"
 * nominal hold and track, then track without the load; the ends of Rd and
 * Rz are in the loop_ends bench, which needs the core's device names
 set names = ( hold track track_unloaded )
+set wr_singlescale
+set wr_vecnames
 foreach case 1 2 3
   set name = $names[$case]
   if $case = 1
@@ -85,6 +87,7 @@ foreach case 1 2 3
   let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)
+  wrdata loop_{$name}.txt loop_mag loop_phase
   let crossover = -1
   meas ac crossover when loop_mag = 1 fall = 1
   if crossover <= 0

@@ -147,6 +147,58 @@ test sfdr-2.13 {missing option} -body {
     failure [run sfdr.tcl -file $clean -column v(held)] "*missing option -cycles"
 } -result ok
 
+# a path for the spectrum that does not exist yet
+proc spectrum_path {} {
+    set path [scratch {}]
+    file delete $path
+    return $path
+}
+
+# the dBc column of one bin's row
+proc spectrum_row {path bin} {
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "bin dbc"} {
+        return "header '[lindex $lines 0]'"
+    }
+    set row [lindex $lines [expr {$bin + 1}]]
+    if {[lindex $row 0] != $bin} {
+        return "row '$row' for bin $bin"
+    }
+    return [lindex $row 1]
+}
+
+test sfdr-3.1 {spectrum rows at the tone and the spur} -body {
+    set path [spectrum_path]
+    set result [run sfdr.tcl -file $third -column v(held) -cycles 255 -spectrum $path]
+    set rows [llength [split [string trim [slurp $path]] \n]]
+    set tone [spectrum_row $path 255]
+    set spur [spectrum_row $path 253]
+    list [expect $result sfdr_db 70 0.01] $rows \
+        [expr {abs($tone) <= 0.1 ? "ok" : $tone}] \
+        [expr {abs($spur + 70) <= 0.1 ? "ok" : $spur}]
+} -result {ok 258 ok ok}
+
+test sfdr-3.2 {incoherent record writes no spectrum} -body {
+    set path [spectrum_path]
+    set record [record 512 {tones $n 512 255.1 0.4 0.3}]
+    list [failure [run sfdr.tcl -file $record -column v(held) -cycles 255 -spectrum $path] "$record is not coherent: *"] \
+        [file exists $path]
+} -result {ok 0}
+
+test sfdr-3.3 {garbled record writes no spectrum} -body {
+    set path [spectrum_path]
+    set lines [record_lines 512 {tones $n 512 255 0.4 0.3}]
+    lset lines 100 " 9.90000000e+01  0.9x"
+    set record [scratch [join $lines \n]]
+    list [failure [run sfdr.tcl -file $record -column v(held) -cycles 255 -spectrum $path] "$record line 101: *"] \
+        [file exists $path]
+} -result {ok 0}
+
+test sfdr-3.4 {spectrum that cannot be written} -body {
+    set path [file join [spectrum_path] spectrum.txt]
+    failure [run sfdr.tcl -file $clean -column v(held) -cycles 255 -spectrum $path] "cannot write the spectrum: *"
+} -result ok
+
 foreach path $scratchFiles {
     file delete $path
 }

@@ -61,8 +61,23 @@ proc decibels {ratio} {
     expr {10.0 * log10($ratio)}
 }
 
+# bin and line power against the tone, header first
+proc write_spectrum {path powers fundamental} {
+    if {[catch {open $path w} channel]} {
+        error "cannot write the spectrum: $channel"
+    }
+    puts $channel "bin dbc"
+    set bin 0
+    foreach power $powers {
+        # log10 of an exactly empty line has no value, so it reads -300 dBc
+        puts $channel [format "%d %.4f" $bin [decibels [expr {max($power, 1e-30 * $fundamental) / $fundamental}]]]
+        incr bin
+    }
+    close $channel
+}
+
 proc sfdr {arguments} {
-    set options [waveform::options $arguments {-file {} -column {} -cycles {}}]
+    set options [waveform::options $arguments {-file {} -column {} -cycles {} -spectrum {}}]
     waveform::require $options -file -column -cycles
     set cycles [dict get $options -cycles]
     if {![string is integer -strict $cycles] || $cycles < 1} {
@@ -127,6 +142,12 @@ proc sfdr {arguments} {
     }
 
     set range [decibels [expr {$fundamental / $spurPower}]]
+
+    # a range the report refuses leaves no spectrum behind
+    set spectrum [dict get $options -spectrum]
+    if {$spectrum ne "" && [waveform::finite $range]} {
+        write_spectrum $spectrum $powers $fundamental
+    }
     return [list sfdr_db $range fundamental_v $amplitude \
             spur_bin $spur spur_dbc [expr {-$range}]]
 }
