@@ -25,6 +25,14 @@ module track_hold_model (
     localparam real G2_SPAN = 0.4;
     localparam real R_SOURCE = 1e3;
 
+    // grids of the measured curves
+    localparam real VID_FIRST = -0.4;
+    localparam real VID_STEP = 0.025;
+    localparam real N1_FIRST = -0.32;
+    localparam real N1_STEP = 0.02;
+    localparam real LEVEL_FIRST = 0.5;
+    localparam real LEVEL_STEP = 0.025;
+
     // c's own offset, so that c - vout is c_offset at OUT_REST with Rd in place
     localparam real V_COMP = c_offset + (c_offset / rd) * (1.0 + gm6c / gm6) / g2c;
 
@@ -58,6 +66,7 @@ module track_hold_model (
 
     // start state, track at 0.5 V
     real dn1 = 0.0;
+    real i1_lagged = 0.0;
     real vcc = -(VREF + c_offset);
     real out = VREF;
     real comp = VREF + c_offset;
@@ -87,18 +96,29 @@ module track_hold_model (
                 t_p1a, t_p1, t_p2, t_p2_fall, t_p1_rise);
     end
 
-    // pair current, limited separately in each direction
-    function automatic real limited(real x);
-        return x >= 0.0 ? i1_down * $tanh(x / i1_down) : i1_up * $tanh(x / i1_up);
+    // a measured curve on its uniform grid of 33 points, quadratic through the three nearest,
+    // held at its ends; quadratic so that the slope at rest is the centred difference
+    function automatic real lookup(real points [33], real first, real step, real x);
+        real position, t;
+        int k;
+        position = (x - first) / step;
+        if (position < 0.0)
+            position = 0.0;
+        if (position > 32.0)
+            position = 32.0;
+        k = int'($floor(position + 0.5));
+        if (k < 1)
+            k = 1;
+        if (k > 31)
+            k = 31;
+        t = position - k;
+        return points[k] + 0.5 * t * (points[k + 1] - points[k - 1])
+            + 0.5 * t * t * (points[k + 1] - 2.0 * points[k] + points[k - 1]);
     endfunction
 
-    function automatic real minimum(real x, real y);
-        return x < y ? x : y;
-    endfunction
-
-    // switch resistance, fitted about the middle of the range
-    function automatic real fitted(real r0, real r1, real r2, real v);
-        return r0 + r1 * (v - V_MID) + r2 * (v - V_MID) * (v - V_MID);
+    // charge terms about the middle of the range
+    function automatic real quadratic(real q0, real q1, real q2, real v);
+        return q0 + q1 * (v - V_MID) + q2 * (v - V_MID) * (v - V_MID);
     endfunction
 
     // forward Euler, one tick a step
@@ -108,11 +128,11 @@ module track_hold_model (
         real q_b;
         real out_start, comp_start, a_start, b_start, ar_start, br_start;
         real c_out_node;
-        real r_s1, r_s1r, r_s3, r_s3r;
+        real r1, r1r, r3, r3r;
         real vin;
-        real vid, i1, z, i_cc, i_out_stage, i_comp_stage, g2;
+        real vid, z, i_cc, i_out_stage, i_comp_stage, g2;
         real i_s1, i_s2, i_s3, i_s1r, i_s2r, i_s3r;
-        real dn1_rate, vcc_rate, out_rate, comp_rate, a_rate, b_rate, ar_rate, br_rate;
+        real dn1_rate, i1_rate, vcc_rate, out_rate, comp_rate, a_rate, b_rate, ar_rate, br_rate;
 
         // phases for this step, from clk and the ticks since its last edge
         elapsed = clk == clk_last ? since : 0;
@@ -129,7 +149,7 @@ module track_hold_model (
         c_out_node = load_now ? c_out + c_load : c_out;
 
         // charge steps as p1a falls
-        q_b = q_b_0 + q_b_1 * (vin_last - V_MID) + q_b_2 * (vin_last - V_MID) * (vin_last - V_MID);
+        q_b = quadratic(q_b_0, q_b_1, q_b_2, vin_last);
         a_start = a;
         b_start = b;
         ar_start = ar;
@@ -149,41 +169,42 @@ module track_hold_model (
         // charge steps as p2 rises
         comp_start = comp;
         if (p2_now && !p2_last) begin
-            out_start = out_start + q_out_p2 / c_out_node;
-            comp_start = comp + q_c_p2 / c_comp;
+            out_start = out_start + quadratic(q_out_p2_0, q_out_p2_1, q_out_p2_2, 0.5 * (a + out_start))
+                / c_out_node;
+            comp_start = comp + quadratic(q_c_p2_0, q_c_p2_1, q_c_p2_2, 0.5 * (ar + comp)) / c_comp;
         end
 
         // vin behind the bench's source resistance, switches at the last step's vin
-        r_s1 = fitted(r_s1_0, r_s1_1, r_s1_2, vin_last);
-        r_s1r = fitted(r_s1r_0, r_s1r_1, r_s1r_2, vin_last);
+        r1 = lookup(r_s1, LEVEL_FIRST, LEVEL_STEP, vin_last);
+        r1r = lookup(r_s1r, LEVEL_FIRST, LEVEL_STEP, vin_last);
         if (p1_now)
-            vin = (signal / R_SOURCE + a_start / r_s1 + ar_start / r_s1r) / (1.0 / R_SOURCE + 1.0 / r_s1 + 1.0 / r_s1r);
+            vin = (signal / R_SOURCE + a_start / r1 + ar_start / r1r) / (1.0 / R_SOURCE + 1.0 / r1 + 1.0 / r1r);
         else
             vin = signal;
 
         // amplifier
         vid = VREF - b_start;
-        i1 = limited(gm1 * vid);
         z = dn1 - vcc;
         i_cc = (z - comp_start) / rz;
-        i_out_stage = minimum(i7, -gm6 * dn1);
-        i_comp_stage = minimum(i7c, -gm6c * dn1);
+        i_out_stage = lookup(i6, N1_FIRST, N1_STEP, dn1);
+        i_comp_stage = lookup(i6c, N1_FIRST, N1_STEP, dn1);
         g2 = g2_low + (g2_high - g2_low) * (out_start - OUT_REST) / G2_SPAN;
         if (g2 < g2_low / 10.0)
             g2 = g2_low / 10.0;
 
         // switch currents, into vout and c
-        r_s3 = fitted(r_s3_0, r_s3_1, r_s3_2, out_start);
-        r_s3r = fitted(r_s3r_0, r_s3r_1, r_s3r_2, comp_start);
-        i_s1 = p1_now ? (vin - a_start) / r_s1 : 0.0;
+        r3 = lookup(r_s3, LEVEL_FIRST, LEVEL_STEP, out_start);
+        r3r = lookup(r_s3r, LEVEL_FIRST, LEVEL_STEP, comp_start);
+        i_s1 = p1_now ? (vin - a_start) / r1 : 0.0;
         i_s2 = p1a_now ? (b_start - out_start) / r_s2 : 0.0;
-        i_s3 = p2_now ? (a_start - out_start) / r_s3 : 0.0;
-        i_s1r = p1_now ? (vin - ar_start) / r_s1r : 0.0;
+        i_s3 = p2_now ? (a_start - out_start) / r3 : 0.0;
+        i_s1r = p1_now ? (vin - ar_start) / r1r : 0.0;
         i_s2r = p1a_now ? (br_start - comp_start) / r_s2r : 0.0;
-        i_s3r = p2_now ? (ar_start - comp_start) / r_s3r : 0.0;
+        i_s3r = p2_now ? (ar_start - comp_start) / r3r : 0.0;
 
         // node equations
-        dn1_rate = (-i1 - g1 * dn1 - i_cc) / c1;
+        dn1_rate = (-i1_lagged - g1 * dn1 - i_cc) / c1;
+        i1_rate = (lookup(i1, VID_FIRST, VID_STEP, vid) - i1_lagged) / tau_first;
         vcc_rate = i_cc / cc;
         out_rate = (i_out_stage - g2 * (out_start - OUT_REST) + (comp_start - out_start) / rd + i_s3 + i_s2) / c_out_node;
         comp_rate = (i_comp_stage - g2c * (comp_start - OUT_REST - V_COMP) + i_cc + (out_start - comp_start) / rd
@@ -195,6 +216,7 @@ module track_hold_model (
 
         // new state
         dn1 <= dn1 + DT * dn1_rate;
+        i1_lagged <= i1_lagged + DT * i1_rate;
         vcc <= vcc + DT * vcc_rate;
         out <= out_start + DT * out_rate;
         comp <= comp_start + DT * comp_rate;

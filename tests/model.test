@@ -14,14 +14,18 @@ proc parameter_set {name changes {dropped {}}} {
     set lines {}
     set found {}
     foreach line [split [string trimright [slurp $::typical] \n] \n] {
-        if {![regexp {^localparam real (\w+) = [^;]*;(.*)$} $line -> key comment]} {
+        if {![regexp {^localparam real (\w+)( \[33\])? = [^;]*;(.*)$} $line -> key size comment]} {
             error "$::typical: '$line' is not a parameter line"
         }
         if {$key in $dropped} {
             continue
         }
         if {[dict exists $changes $key]} {
-            set line "localparam real $key = [dict get $changes $key];$comment"
+            set value [dict get $changes $key]
+            if {$size ne ""} {
+                set value "'{[join $value {, }]}"
+            }
+            set line "localparam real $key$size = $value;$comment"
             lappend found $key
         }
         lappend lines $line
@@ -40,14 +44,24 @@ proc parameter_set {name changes {dropped {}}} {
     return $path
 }
 
+# scalars as numbers, curves as lists, and gm1 as the first-stage curve's slope at rest
 proc parameter_values {path} {
     set values [dict create]
     foreach line [split [slurp $path] \n] {
         if {[regexp {^localparam real (\w+) = ([^;]*);} $line -> key value]} {
             dict set values $key [expr {double($value)}]
+        } elseif {[regexp {^localparam real (\w+) \[33\] = '\{([^\}]*)\};} $line -> key value]} {
+            dict set values $key [lmap point [split $value ,] {expr {double([string trim $point])}}]
         }
     }
+    set i1 [dict get $values i1]
+    dict set values gm1 [expr {([lindex $i1 17] - [lindex $i1 15]) / 0.05}]
     return $values
+}
+
+# a straight curve on a grid of 33 points
+proc straight {first step slope} {
+    lmap k [lsearch -all [lrepeat 33 x] x] {expr {$slope * ($first + $k * $step)}}
 }
 
 proc model {parameters args} {
@@ -87,17 +101,16 @@ proc dc_point {values out} {
     return [list $gap $vid]
 }
 
-# no charge steps, no slewing and matched stages, G2C twice G2 at every level
+# no charge steps, no slewing, no first-stage lag and matched stages, G2C twice G2 at every level
 # take Rd away too, because Rd times vout's 2.6 pF (8 ns) lies next to the loop's 4.4 ns
 # and splits it into about 8 and 3 ns, with which the hold step settles in 48 ns
-set linear [parameter_set linear {
-    q_b_0 0 q_b_1 0 q_b_2 0 q_br 0 q_out_p2 0 q_c_p2 0
-    i1_up 1 i1_down 1 i7 1 i7c 1
-    g2_high 1.0e-5 rd 1e9
-}]
+set linear [parameter_set linear [list \
+    q_b_0 0 q_b_1 0 q_b_2 0 q_br 0 q_out_p2_0 0 q_c_p2_0 0 \
+    i1 [straight -0.4 0.025 1.3e-3] i6 [straight -0.32 0.02 -1.2e-3] i6c [straight -0.32 0.02 -2.4e-3] \
+    g2_high 1.0e-5 rd 1e9 tau_first 20e-12]]
 
 # 1 fC into plate B alone, Cs of 1 pF
-set pedestal [parameter_set pedestal {q_b_1 0 q_b_2 0 q_br 0 q_out_p2 0 q_c_p2 0 q_b_0 1e-15 cs 1e-12}]
+set pedestal [parameter_set pedestal {q_b_1 0 q_b_2 0 q_br 0 q_out_p2_0 0 q_c_p2_0 0 q_b_0 1e-15 cs 1e-12}]
 
 set levels [scratch "0.6\n1.2\n0.9\n"]
 
@@ -193,10 +206,10 @@ test model-3.1 {missing parameters file} -body {
         {*no parameters file*}
 } -result ok
 
-test model-3.2 {parameters file without gm1 does not build} -body {
-    set short [parameter_set short {} gm1]
+test model-3.2 {parameters file without the first-stage curve does not build} -body {
+    set short [parameter_set short {} i1]
     failure [run model_run.tcl -parameters $short -work [file join $root short_work] -- +mode=step +out=x] \
-        {*could not build the model*gm1*}
+        {*could not build the model*i1*}
 } -result ok
 
 test model-3.3 {parameters file by another name} -body {
