@@ -21,7 +21,7 @@ CROSSING_FIGURES := \
 comma := ,
 space := $(subst x, ,x)
 
-.PHONY: netlists layout sim test crossings plots clean
+.PHONY: netlists layout sim test crossings model plots clean
 
 netlists: $(NETLISTS) build/netlist/amp_core.spice
 
@@ -53,6 +53,17 @@ sim: netlists layout
 
 test:
 	tclsh tests/all.tcl
+
+# outside CI: the model bench at the four corners, two at a time, then the model's long records
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model: netlists layout
+	@rm -rf build/model; mkdir -p build/model
+	@signoff sim signoff/track_hold.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 \
+	  -j 2 --out build/model/runs >build/model/sim.log 2>&1 || \
+	  { echo "error: the model bench failed, see build/model/sim.log" >&2; exit 1; }
+	@cat build/model/sim.log
+	tclsh tools/model_records.tcl -runs build/model/runs/spec/model -corners '$(MODEL_CORNERS)' \
+	  -out build/model/records.txt
 
 # the datasheet's plots from the last sign-off run, which make sim makes
 plots: layout doc/amp_core_layout.png

@@ -69,7 +69,7 @@ First review
      - A model built from two AC measurements predicts about 32 ns where the transistors give 100 ns, and leaves out S1's input-dependent on-resistance, which alone gives HD3 near -55 dBc at 2.5 MHz.
      - risks model agreement and SFDR
      - The model carries vout and c as states with charge steps at each edge, and S1's on-resistance.
-     - model.settle_error_pct at every corner. The model is not built yet, so the row is pending.
+     - model bench: model.settle_error_pct 0.6 (ss_cold) to 9.4% (ff_hot), with the stages as measured large-signal curves; model.sfdr_db 68.7 (ss_cold) to 91.2 dB with S1's resistance curve. Met.
    * - R12
      - The 25 us ground-rejection transient at a clock-edge time step takes about 40 minutes a corner, and a 10 mV tone gives only about 90 uV at the output.
      - risks CI time
@@ -108,7 +108,7 @@ A second reading of the plan gave four more cases. Each was checked by the short
    * - R16
      - settle_ns had no defined final value. Taking vout at the end of a 100 ns hold hides a slow tail, which can pass the 80 ns row while 0.1% of the true final value is reached only near 101 ns.
      - blocks settling as a measure
-     - The step bench keeps clk low for 345 ns after the measured edge and takes the final value as the mean of the last 5 ns. The model bench will use the same definition.
+     - The step bench keeps clk low for 345 ns after the measured edge and takes the final value as the mean of the last 5 ns. The model bench measures its transistor step and the model's with the same options.
      - step bench: hold from 300 ns, final value at 645 ns. Built this way from the start.
    * - R17
      - The second hold after en can follow a single track phase that includes bias start-up, and whether a short first hold counts was left open.

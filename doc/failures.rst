@@ -201,3 +201,12 @@ Tap distance in tall rows
 
 Ground rejection with the extracted core
    With amp_core extracted, the ground bench gave 29.4 dB at tt, where the same branch's schematic (without the estimated wire loads) gives 32.2 dB. The extracted netlist put 5.6 fF from inn to vdd, 3.2 fF to d2, which follows vss through the mirror, and 0.6 fF to vss, together about 0.9% of Cs on plate B against the 0.4% that the plan allows for all of plate B's coupling. A local interconnect shield tied to the tail under M2's gate bus, with the inn track moved next to the rows, brought inn to vdd down to 4.7 fF and gave 29.6 dB. Most of what is left comes from the metal1 straps that join M2's gate contacts just above the source and drain stripes.
+
+Real-number model
+-----------------
+
+Model settling with linear stages
+   The first model bench at tt gave 53.7 ns for the model's step against 43.1 ns on the transistors, 24.6% apart, with ``signoff sim signoff/track_hold.toml model --corner tt`` on the extracted core. The linearised model had the transistors' hold-loop gain within 2% and 2 degrees at 34 MHz, and the open-loop vout to c ratio with n1 driven agreed within 0.3% at 20 MHz, so the small-signal parts were right. Three causes were found. The plates' capacitances had been measured with every switch open, so the closed S3 and S3r channels were missing from vout and c in hold (0.31 pF on plate A, 0.32 pF on plate A'). The first stage's mirror and cascode poles were missing (6.5 degrees at 30 MHz, 0.63 ns). The pair was a tanh through its small-signal transconductance, and M6 and M6c were linear below the M7 limit, where the measured output stage sinks 1.28 mA at 0.2 V above rest against 0.61 mA for a linear one. M6 pulls vout down hard when the replica's charge lifts c and n1 at p2, and the linear stage missed that dip. The plate capacitances are now taken in hold and the lag is a parameter (13.2% at tt), and the three stages are measured curves on a grid of 33 points (2.6% at tt, 0.6% at ss_cold, 5.6% at ss_hot, 9.4% at ff_hot).
+
+Model settling at ff_hot
+   At ff_hot the model enters the 0.1% band 3.2 ns after the transistors (37.6 against 34.4 ns), although its hold-loop gain is within 4% and 2 degrees of the loop bench's at 33.5 MHz. Between 4 and 20 ns the model's c falls up to 32 mV below vout, where the transistors' falls 23 mV, and the difference decays through Rd with about 6 ns. At the hold edge the transistors' c rises 50 mV before vout moves, while in the model S3 and S3r close at one instant, so the model starts the slew without that head start. The row is met with 0.6% to spare.

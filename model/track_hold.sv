@@ -166,7 +166,8 @@ module track_hold_model (
         if (load_now && !load_last)
             out_start = (c_out * out + c_load * top) / (c_out + c_load);
 
-        // charge steps as p2 rises
+        // charge steps as p2 rises, taken at the middle of each switch's two ends, since the
+        // bench measured them with both ends at one level
         comp_start = comp;
         if (p2_now && !p2_last) begin
             out_start = out_start + quadratic(q_out_p2_0, q_out_p2_1, q_out_p2_2, 0.5 * (a + out_start))

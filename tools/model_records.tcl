@@ -75,15 +75,15 @@ set amplitudes {0.05 0.1 0.2 0.3 0.4}
 set period 200e-9
 record_line "model records from the parameters under $runs, 512 samples at 5 MS/s, ADC switch acting"
 
-record_line "\nSFDR (dB) over input frequency, 0.4 V amplitude about 0.9 V"
-record_line [format "%-8s %s" corner [join [lmap cycles $frequencies {format "%9.3f" [expr {$cycles / 512.0 / $period / 1e6}]}] " "]]
-foreach corner $corners {
+# one row of SFDR figures, a case for each (cycles, amplitude)
+proc sfdr_row {corner cases} {
+    global runs failures
     set row [format "%-8s" $corner]
-    foreach cycles $frequencies {
-        set figures [sfdr_case $corner [file join $runs $corner] $cycles 0.4]
+    foreach {cycles amplitude} $cases {
+        set figures [sfdr_case $corner [file join $runs $corner] $cycles $amplitude]
         if {[dict exists $figures failed]} {
             append row [format " %9s" failed]
-            record_line "  $corner at $cycles cycles failed: [dict get $figures failed]"
+            record_line "  $corner at $cycles cycles and $amplitude V failed: [dict get $figures failed]"
             incr failures
         } else {
             append row [format " %9.2f" [dict get $figures sfdr_db]]
@@ -91,23 +91,18 @@ foreach corner $corners {
     }
     record_line $row
 }
+
+record_line "\nSFDR (dB) over input frequency, 0.4 V amplitude about 0.9 V"
+record_line [format "%-8s %s" corner [join [lmap cycles $frequencies {format "%9.3f" [expr {$cycles / 512.0 / $period / 1e6}]}] " "]]
+foreach corner $corners {
+    sfdr_row $corner [concat {*}[lmap cycles $frequencies {list $cycles 0.4}]]
+}
 record_line "(columns are the input frequency in MHz)"
 
 record_line "\nSFDR (dB) over amplitude at 2.490 MHz (255 cycles)"
 record_line [format "%-8s %s" corner [join [lmap amplitude $amplitudes {format "%9s" "$amplitude V"}] " "]]
 foreach corner $corners {
-    set row [format "%-8s" $corner]
-    foreach amplitude $amplitudes {
-        set figures [sfdr_case $corner [file join $runs $corner] 255 $amplitude]
-        if {[dict exists $figures failed]} {
-            append row [format " %9s" failed]
-            record_line "  $corner at $amplitude V failed: [dict get $figures failed]"
-            incr failures
-        } else {
-            append row [format " %9.2f" [dict get $figures sfdr_db]]
-        }
-    }
-    record_line $row
+    sfdr_row $corner [concat {*}[lmap amplitude $amplitudes {list 255 $amplitude}]]
 }
 
 # each level after the far end of the range, so every sample is a full step

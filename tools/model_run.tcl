@@ -3,13 +3,6 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set sources [list [file join $root model track_hold.sv] [file join $root model bench.sv]]
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # what a build depends on
 proc stamp {parameters} {
     if {[catch {exec verilator --version} version]} {
@@ -17,7 +10,7 @@ proc stamp {parameters} {
     }
     set text [list [file normalize $parameters] $version]
     foreach path [list $parameters {*}$::sources] {
-        lappend text [slurp $path]
+        lappend text [waveform::slurp $path]
     }
     return $text
 }
@@ -48,7 +41,7 @@ proc build {parameters work stamp} {
     set command [list verilator --binary -O3 -CFLAGS -O2 -j 1 +incdir+$folder --Mdir $objects \
             --top-module track_hold_bench -o model {*}$::sources]
     if {[catch {exec {*}$command >$log 2>@1}]} {
-        error "verilator could not build the model from $parameters (log $log):\n[errors [slurp $log]]"
+        error "verilator could not build the model from $parameters (log $log):\n[errors [waveform::slurp $log]]"
     }
     if {![file executable [file join $objects model]]} {
         error "verilator left no model in $objects (log $log)"
@@ -81,7 +74,7 @@ proc model_run {arguments} {
     set stamp [stamp $parameters]
     set stampFile [file join $work stamp]
     set built 0
-    if {![file isfile $stampFile] || [slurp $stampFile] ne $stamp} {
+    if {![file isfile $stampFile] || [waveform::slurp $stampFile] ne $stamp} {
         build $parameters $work $stamp
         set built 1
     }

@@ -9,13 +9,6 @@ set noiseTerms {
     first_stage second_stages rd rz bias_vbp bias_vbnc bias_vbpc bias_enable switches source bench
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} {
         error "gnuplot: $message"
@@ -60,7 +53,7 @@ proc netlist {row where} {
 # the netlist column of values.csv reads schematic while any cell is one
 proc sources {folder} {
     set path $folder/cells.spice
-    set text [slurp $path]
+    set text [waveform::slurp $path]
     set result {}
     foreach cell $::cells {
         if {[regexp -line "^\\* $cell, extracted by (\\S+)\$" $text -> tool]} {
@@ -82,15 +75,16 @@ proc core {folder} {
     return "schematic core"
 }
 
-# the cells other than the core, and the netlist column
+# the cells other than the core, for a row that the run's table must hold
 proc note {folder row where} {
+    netlist $row $where
     set others {}
     dict for {cell source} [sources $folder] {
         if {$cell ne "amp_core"} {
             lappend others "$cell $source"
         }
     }
-    return "[join $others {, }]; values.csv netlist: [netlist $row $where]"
+    return [join $others {, }]
 }
 
 # the step bench's own post options, so the edge is found as the figures find it;
@@ -165,7 +159,7 @@ proc loop_plot {spec out} {
 
 # one figure of the noise post's log
 proc noise_figure {path name} {
-    if {![regexp -line "^$name = (\\S+)\$" [slurp $path] -> value] || ![waveform::finite $value]} {
+    if {![regexp -line "^$name = (\\S+)\$" [waveform::slurp $path] -> value] || ![waveform::finite $value]} {
         error "$path has no finite $name"
     }
     return $value
@@ -219,7 +213,7 @@ proc spectrum_plot {modelSine out} {
         file delete $scratch
         error "sfdr.tcl on $modelSine: $output"
     }
-    set rows [lrange [split [string trim [slurp $scratch]] \n] 1 end]
+    set rows [lrange [split [string trim [waveform::slurp $scratch]] \n] 1 end]
     file delete $scratch
     if {![regexp -line {^sfdr_db = (\S+)$} $output -> range]} {
         error "sfdr.tcl printed no sfdr_db for $modelSine"
@@ -266,7 +260,7 @@ proc plots {arguments} {
         error "missing inputs, from the last signoff run or its benches: [join $missing {, }]"
     }
 
-    set report [json::json2dict [slurp $::runDir/report.json]]
+    set report [json::json2dict [waveform::slurp $::runDir/report.json]]
     if {![dict exists $report name]} {
         error "$::runDir/report.json names no configuration"
     }
@@ -278,7 +272,7 @@ proc plots {arguments} {
     }
 
     set ::netlists {}
-    set lines [split [string trim [slurp $spec/values.csv]] \n]
+    set lines [split [string trim [waveform::slurp $spec/values.csv]] \n]
     if {[csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
         error "$spec/values.csv does not start with row,where,value,unit,netlist"
     }

@@ -52,6 +52,15 @@ proc waveform::number {options name} {
 
 # reading
 
+proc waveform::slurp {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
 proc waveform::load {path} {
     if {![file isfile $path]} {
         error "no waveform file $path"

@@ -64,8 +64,10 @@ Every figure below comes from the whole run of `signoff run signoff/track_hold.t
 | function | sample.held_error_mv | at most 4 mV | 1.94 | 1.51 | 1.13 | 2.55 | met |
 | function from enable | sequence.held_error_mv | at most 4 mV | 1.98 | | | | met |
 | offset (stretch) | offset.offset_mv, sigma of 30 seeds | at most 2 mV | 0.044 | | | | met |
-| model settling | model.settle_error_pct | at most 10% | | | | | no model yet |
-| SFDR (stretch) | model.sfdr_db | at least 66 dB | | | | | no model yet |
+| model settling | model.settle_error_pct | at most 10% | 2.6 | 0.6 | 5.6 | 9.4 | met |
+| SFDR (stretch) | model.sfdr_db | at least 66 dB | 83.8 | 68.7 | 77.5 | 91.2 | met |
+
+The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (44.2, 52.1, 60.9 and 37.6 ns against 43.1, 51.8, 57.7 and 34.4 ns) and a 0.4 V sine at 2.490 MHz through the ADC's switch. doc/model.rst describes the model and its long records, and doc/datasheet.rst is the datasheet.
 
 The project's own rows, from the design review:
 
@@ -90,6 +92,7 @@ The project's own rows, from the design review:
 | settling, ADC's switch on vout | step_adc.settle_ns | at most 80 ns | 47.9 | 50.3 | 58.4 | 45.8 | met |
 | overshoot, ADC's switch on vout | step_adc.overshoot_pct | at most 2% | 0.18 | 0.12 | 0.16 | 0.36 | met |
 | function, ADC's switch on vout | sample_adc.held_error_mv | at most 4 mV | 1.61 | 0.98 | 0.48 | 2.22 | met |
+| model's settling | model.settle_ns | at most 80 ns | 44.2 | 52.1 | 60.9 | 37.6 | met |
 | p1a lead | phases.lead_min_ns | 0.3 to 2 ns | 1.01 | 1.23 | 1.58 | 0.85 | met |
 | non-overlap, p1 to p2 | phases.nonoverlap_fall_min_ns | 0.5 to 3 ns | 1.09 | 1.57 | 1.62 | 0.89 | met |
 | non-overlap, p2 to p1 | phases.nonoverlap_rise_min_ns | at least 0.5 ns | 1.06 | 1.48 | 1.61 | 0.87 | met |
@@ -99,13 +102,13 @@ loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by na
 
 `signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 82 devices and 15 ports matched, and dc_gain extracted from 74.6 dB (ff_hot) to 91.6 dB against 66 dB. The core measures 37437 um2.
 
-Each configuration has a planted fault, a patch applied to a copy: in track_hold.toml the p1a predriver wired to p1's source, caught by the phase lead row at every corner, and in amp_core.toml the tap strips' diffusion contacts left out of the layout script, caught by LVS.
+Each planted fault is a patch applied to a copy. In track_hold.toml the p1a predriver wired to p1's source is caught by the phase lead row, and the PMOS master drawn at the tail's full size (the tail mirror ratio 1 in place of 4, every vbp branch at about a quarter of its current) moves the model's parameters and is caught by the model's settling row (122.7 ns at tt). In amp_core.toml the tap strips' diffusion contacts left out of the layout script are caught by LVS.
 
 Every row that is not met stands in signoff/pending with its worst figure and the reason, and the run prints that list. doc/failures.rst records what was tried, doc/design_review.rst the faults found in the plan and the run that covers each, and doc/crossings.rst the runs at the crossing corners outside CI.
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, make, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command, which is installed with the machine and not part of this repository. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator, tclsh with tcllib, make, gnuplot for the plots, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command, which is installed with the machine and not part of this repository. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole sign-off (netlists from the schematics, the drawn core from layout/amp_core.tcl, then every configuration in signoff/ with every bench at every corner):
 
@@ -115,7 +118,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 4 min 55 s in all, of which the benches of signoff/track_hold.toml took 266 s. .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 4 min 55 s in all, of which the benches of signoff/track_hold.toml took 266 s. .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
@@ -124,9 +127,10 @@ Run the unit tests of the measurement scripts:
 | xschem | leaf schematics: bias_mirror, ota, comp_stage, sampler, phase_gen |
 | spice | amp_core and track_hold, hand-written above the leaves |
 | layout | the Magic script that draws amp_core, and the script that renders its snapshot |
-| benches | one ngspice deck for each bench, the core-only gain deck, and the shared load and clock driver |
-| tools | Tcl measurement scripts that the benches' post steps run |
-| tests | tcltest tests of the measurement scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
+| benches | one ngspice deck for each bench, the model bench's block decks in benches/model, the core-only gain deck, and the shared load and clock driver |
+| model | the real-number SystemVerilog model and its Verilator bench |
+| tools | Tcl measurement scripts that the benches' post steps run, the model bench, the model's runner and records, and the plot script |
+| tests | tcltest tests of the measurement scripts and the model, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing corners run by `make crossings` |
-| doc | design review, design failures, crossing runs and the layout snapshot |
+| doc | datasheet with its plots, the model, design review, design failures, crossing runs and the layout snapshot |
