@@ -107,13 +107,22 @@ C {devices/lab_pin.sym} 2180 200 0 0 {name=l220 lab=enb}
 C {devices/lab_pin.sym} 2220 170 2 0 {name=l221 lab=vbpc}
 C {devices/lab_pin.sym} 2220 230 2 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 2220 200 2 0 {name=l223 lab=vss}
-T {vbpc decoupling, two units: holds M1c's gate through the hold edge, more slows vbpc's return and lengthens the tail} 2360 140 0 0 0.2 0.2 {}
+T {vbpc decoupling, holds M1c's gate through the hold edge} 2360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=Cbc_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 2 0 {name=l301 lab=vbpc}
 C {devices/lab_pin.sym} 2400 230 2 0 {name=l302 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 200 0 0 {name=Cbc_2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 170 2 0 {name=l303 lab=vbpc}
 C {devices/lab_pin.sym} 2500 230 2 0 {name=l304 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 0 0 {name=Cbc_3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 170 2 0 {name=l305 lab=vbpc}
+C {devices/lab_pin.sym} 2600 230 2 0 {name=l306 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=Cbc_4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 170 2 0 {name=l307 lab=vbpc}
+C {devices/lab_pin.sym} 2700 230 2 0 {name=l308 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=Cbc_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 2 0 {name=l309 lab=vbpc}
+C {devices/lab_pin.sym} 2800 230 2 0 {name=l310 lab=vss}
 T {q decoupling, keeps the replica level through the hold edge} 2360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=Cq_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 470 2 0 {name=l601 lab=q}
