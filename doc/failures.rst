@@ -176,7 +176,9 @@ Ground rejection after the split
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
 
-   On the drawn core, ``make crossings`` met every crossing figure against the rows it stands for except A1 at the fast-PMOS cases (see the crossing runs) and the settling tail at fs (0.40 mV at 80 ns, settling 61.4 ns). The step deck of that run, with more nodes saved, shows the loop itself slower at fs (vout still 103 mV low 20 ns into the hold, against the hold crossover of 28.9 MHz), while vbpc and q come back from the hold edge's kick with about 24 ns. q is still 0.92 mV low at 80 ns, and at tt about a tenth of q's error reached vout, so q accounts for about 0.1 mV of the tail by that ratio. The case is listed in signoff/pending as crossing_fs_tail.
+   On the drawn core, ``make crossings`` met every crossing figure against the rows it stands for except A1 at the fast-PMOS cases (see the crossing runs) and the settling tail at fs (0.40 mV at 80 ns, settling 61.4 ns). The step deck of that run, with more nodes saved, shows the loop itself slower at fs (vout still 103 mV low 20 ns into the hold, against the hold crossover of 28.9 MHz), while vbpc and q come back from the hold edge's kick with about 24 ns. q is still 0.92 mV low at 80 ns, and at tt about a tenth of q's error reached vout, so q accounts for about 0.1 mV of the tail by that ratio.
+
+   Three attempts on vbpc's decoupling Cbc, each run with ``signoff sim crossings/track_hold.toml step --corner fs``. Attempt 1, ten units (2 pF) in place of five, gave 0.69 mV and 76.1 ns: the kick is smaller but vbpc takes longer to return. Attempt 2, three units, gave 0.30 mV and 55.0 ns. Attempt 3, two units (0.4 pF), gave 0.27 mV and 52.6 ns. One unit gave 0.24 mV but settled later (53.1 ns). With two units the four corners of the specification gave settling of 42.1, 51.6, 55.8 and 32.2 ns and a tail of at most 0.19 mV (ss_hot), and the seven crossings a tail of at most 0.27 mV (fs), all with ``signoff sim`` of the step bench. Two units were not kept. The noise estimate at ff_hot rose from 292.2 to 295.7 uV (vbpc's term from 32 to 40 uV), against a row that is already missed, and the whole run of ``make sim`` then missed model_settling at ff_hot with 15.8%: the transistors settled in 32.2 ns and the model, which holds the bias static, in 37.3 ns (see the real-number model). Five units stay, and crossing_fs_tail stays pending with 0.40 mV.
 
 Switches and phase lines
 ------------------------
@@ -209,4 +211,4 @@ Model settling with linear stages
    The first model bench at tt gave 53.7 ns for the model's step against 43.1 ns on the transistors, 24.6% apart, with ``signoff sim signoff/track_hold.toml model --corner tt`` on the extracted core. The linearised model had the transistors' hold-loop gain within 2% and 2 degrees at 34 MHz, and the open-loop vout to c ratio with n1 driven agreed within 0.3% at 20 MHz, so the small-signal parts were right. Three causes were found. The plates' capacitances had been measured with every switch open, so the closed S3 and S3r channels were missing from vout and c in hold (0.31 pF on plate A, 0.32 pF on plate A'). The first stage's mirror and cascode poles were missing (6.5 degrees at 30 MHz, 0.63 ns). The pair was a tanh through its small-signal transconductance, and M6 and M6c were linear below the M7 limit, where the measured output stage sinks 1.28 mA at 0.2 V above rest against 0.61 mA for a linear one. M6 pulls vout down hard when the replica's charge lifts c and n1 at p2, and the linear stage missed that dip. The plate capacitances are now taken in hold and the lag is a parameter (13.2% at tt), and the three stages are measured curves on a grid of 33 points (2.6% at tt, 0.6% at ss_cold, 5.6% at ss_hot, 9.4% at ff_hot).
 
 Model settling at ff_hot
-   At ff_hot the model enters the 0.1% band 3.2 ns after the transistors (37.6 against 34.4 ns), although its hold-loop gain is within 4% and 2 degrees of the loop bench's at 33.5 MHz. Between 4 and 20 ns the model's c falls up to 32 mV below vout, where the transistors' falls 23 mV, and the difference decays through Rd with about 6 ns. At the hold edge the transistors' c rises 50 mV before vout moves, while in the model S3 and S3r close at one instant, so the model starts the slew without that head start. The row is met with 0.6% to spare.
+   At ff_hot the model enters the 0.1% band 3.2 ns after the transistors (37.6 against 34.4 ns), although its hold-loop gain is within 4% and 2 degrees of the loop bench's at 33.5 MHz. Between 4 and 20 ns the model's c falls up to 32 mV below vout, where the transistors' falls 23 mV, and the difference decays through Rd with about 6 ns. At the hold edge the transistors' c rises 50 mV before vout moves, while in the model S3 and S3r close at one instant, so the model starts the slew without that head start. The row is met with 0.6% to spare. Two attempts to close the gap were not kept. M6's gate to drain (67 fF, measured as the current into vout with n1 driven) taken out of n1's and vout's capacitance and put between them made it 20.8% at ff_hot with the two-unit Cbc of the crossing attempts, against 15.8% without it. Left in both node capacitances as well, it gave 8.6%, which is only the extra 67 fF on vout and not a model of the circuit.
