@@ -1,0 +1,277 @@
+Real-number model
+=================
+
+model/track_hold.sv is a real-number SystemVerilog model of the whole track-and-hold, run under
+Verilator on a fixed 2 ps step. It is the model of the specification's rows model_settling and
+sfdr, and it carries the records that are too long for the transistors. It holds no figure of its
+own: every parameter comes from block simulations of the same corner, made by the model bench in
+the same run.
+
+Equations
+---------
+
+The model keeps the circuit's nodes as states and integrates them by forward Euler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - equation
+   * - n1, as the deviation dn1 from rest
+     - C1 d(dn1)/dt = -i1 - G1 dn1 - i_cc, where i1 is the first stage's current out of n1
+   * - i1
+     - tau_first di1/dt = i1(vid) - i1, with i1(vid) the measured curve and vid = vref - plate B
+   * - vcc, across Cc
+     - Cc d(vcc)/dt = i_cc, with i_cc = (n1 - vcc - c) / Rz through Rz into c
+   * - vout
+     - C d(vout)/dt = i6(dn1) - G2 (vout - 0.9 V) + (c - vout) / Rd + the S2 and S3 currents
+   * - c
+     - C_comp dc/dt = i6c(dn1) - G2c (c - 0.9 V - V_COMP) + i_cc + (vout - c) / Rd + the S2r and S3r currents
+   * - plates A and B, A' and B'
+     - the plate capacitance matrix of each sampler times the plates' rates equals the switch currents
+
+C on vout is its own capacitance plus the ADC's capacitor while that is joined. G2 varies
+linearly between its values at 0.9 V and 1.3 V. V_COMP puts c at the measured offset from vout
+with Rd in place. vin is the node behind the bench's 1 kOhm source, shared by S1 and S1r.
+
+The curves i1(vid), i6(dn1) and i6c(dn1) are measured with n1, c and vout held, so they carry
+the slew limits (the tail into Cc, M7 into the load, M7c into c) and the square-law rise of M6 and
+M6c. The model interpolates each curve quadratically through its three nearest points, so that
+its slope at rest is the centred difference. S1, S1r, S3 and S3r are curves of resistance
+against their level over 0.5 to 1.3 V, which is the track error that sets the SFDR. S2 and S2r
+are taken at the track level.
+
+Charge steps are instant charges into the plate capacitance matrices: into plate B (a quadratic
+in vin) and plate B' as p1a opens S2 and S2r, and into vout and c as p2 closes S3 and S3r.
+The phases follow the bench clock with the delays of phase_gen under its loads. The ADC's
+switch leaves vout 1 ns after clk rises, precharges the capacitor to vref, and rejoins vout 25 ns
+before clk falls, sharing charge as it does.
+
+Parameters
+----------
+
+The model bench writes model_parameters.svh into its run folder, one name a line with the block
+simulation it came from. The decks are in benches/model/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - parameters
+     - how
+   * - core.sp
+     - g1, c1, cc, rz, gm6, gm6c, g2_low, g2_high, g2c, c_out, c_comp, rd, c_offset, tau_first,
+       the curves i1, i6, i6c, and the plate capacitances in hold
+     - amp_core with its sampler, vout servoed to 0.9 V and 1.3 V, then n1, c and vout tied at
+       their rest levels: conductances at 1 kHz, capacitances at 1 MHz, the Cc and Rz branch at
+       30 MHz, the first stage's phase lag at 30 MHz, DC sweeps for the curves
+   * - sampler.sp
+     - cs, csr, c_br, the switch curves, r_s2, r_s2r, c_load
+     - DC sweeps of each switch with a 1 uA test current, AC injections into the plates with
+       each switch set in turn
+   * - charges_b.sp
+     - q_b_0 to q_b_2, q_br
+     - the whole circuit with S1 held on and S3 held open: the step on plates B and B' when p1a
+       opens S2 and S2r, at 0.5, 0.9 and 1.3 V
+   * - charges_p2.sp
+     - q_out_p2_0 to q_out_p2_2, q_c_p2_0 to q_c_p2_2, the phase delays
+     - the whole circuit with vin, vout and c at one level, so no charge is shared: the charge
+       drawn from vout and c over 20 ns after p2 rises, and each phase edge after clk
+
+The plate capacitances in hold take the closed switch's channel with them: plate A's is vout's
+capacitance with S3 closed, less vout's own and less Cs in series with plate B.
+
+Bench
+-----
+
+The model bench is the command tools/model_bench.tcl, run by signoff at each corner on the
+extracted amp_core and the schematics of the other blocks. After the block simulations it runs
+the step bench's own deck (benches/step.sp) on the transistors, runs the model on the same
+stimulus, and measures both with tools/settle.tcl and the step bench's options. It then runs the
+model on a coherent sine of 0.4 V about 0.9 V at 255 cycles in 512 samples (2.490 MHz) with the
+ADC's switch acting, and measures the held samples with tools/sfdr.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - model.transistor_settle_ns
+     - 0.1% settling of the transistor step
+   * - model.settle_ns
+     - 0.1% settling of the model's step; row model_settling_time, at most 80 ns
+   * - model.settle_error_pct
+     - the two settling times apart, as a share of the transistors'; row model_settling, at most 10%
+   * - model.sfdr_db
+     - SFDR of the held samples; stretch row sfdr, at least 66 dB
+
+Any failed simulation, measure or build makes the bench exit non-zero. One corner takes about
+90 s, of which the transistor step is about a minute.
+
+Results
+-------
+
+From the whole run of ``signoff run signoff/track_hold.toml`` (``make sim``, and CI) on this
+revision, with amp_core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - transistor step, 0.1% settling, ns
+     - at most 80 (settling)
+     - 43.1
+     - 51.8
+     - 57.7
+     - 34.4
+   * - model step, 0.1% settling, ns
+     - at most 80
+     - 44.2
+     - 52.1
+     - 60.9
+     - 37.6
+   * - model against transistors, %
+     - at most 10
+     - 2.6
+     - 0.6
+     - 5.6
+     - 9.4
+   * - SFDR of the model at 2.490 MHz, dB
+     - at least 66 (stretch)
+     - 83.8
+     - 68.7
+     - 77.5
+     - 91.2
+
+The model is slower than the transistors at every corner, most at ff_hot (see the design
+failures, model settling at ff_hot). The planted fault tail_ratio (the PMOS master drawn at the
+tail's full size) moves the model's curves to a quarter of their currents and is caught by
+model_settling_time.
+
+Long records
+------------
+
+`make model` runs the model bench at the four corners, then tools/model_records.tcl: the SFDR over
+input frequency up to 2.490 MHz and over amplitude at 2.490 MHz, and the held error over the
+input range in 10 mV steps, each level after the far end of the range so that every sample is a
+full step. All runs use 512 samples and the ADC's switch.
+
+The figures below are from one run of ``make model`` on this revision (build/model/records.txt),
+in which no case failed.
+
+SFDR in dB over input frequency, 0.4 V about 0.9 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.049 MHz
+     - 0.498 MHz
+     - 0.986 MHz
+     - 1.475 MHz
+     - 1.963 MHz
+     - 2.490 MHz
+   * - tt
+     - 101.09
+     - 103.13
+     - 94.63
+     - 88.46
+     - 85.33
+     - 83.76
+   * - ss_cold
+     - 92.04
+     - 81.97
+     - 76.81
+     - 73.37
+     - 70.62
+     - 68.66
+   * - ss_hot
+     - 83.95
+     - 84.56
+     - 86.31
+     - 83.41
+     - 79.26
+     - 77.52
+   * - ff_hot
+     - 110.24
+     - 107.53
+     - 101.37
+     - 96.58
+     - 93.45
+     - 91.18
+
+SFDR in dB over amplitude at 2.490 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.05 V
+     - 0.1 V
+     - 0.2 V
+     - 0.3 V
+     - 0.4 V
+   * - tt
+     - 96.15
+     - 90.23
+     - 85.17
+     - 83.80
+     - 83.76
+   * - ss_cold
+     - 74.06
+     - 70.35
+     - 72.03
+     - 69.19
+     - 68.66
+   * - ss_hot
+     - 99.09
+     - 91.93
+     - 82.99
+     - 79.40
+     - 77.52
+   * - ff_hot
+     - 111.07
+     - 104.93
+     - 98.43
+     - 94.21
+     - 91.18
+
+Held error, held value less vin, over the input range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest held error (mV)
+     - at vin (V)
+   * - tt
+     - 1.692
+     - 0.900
+   * - ss_cold
+     - 1.144
+     - 0.900
+   * - ss_hot
+     - 1.231
+     - 0.900
+   * - ff_hot
+     - 2.390
+     - 0.500
+
+ss_cold has the least SFDR, from S1's resistance changing most over the range there (62 Ohm, the
+switches bench), and it falls with input frequency as that error scales with the slope of vin.
+The held error stays within the function row's 4 mV at every level.
+
+Failures
+--------
+
+The first model took the first stage as a tanh through its small-signal transconductance and the
+second stages as linear with a limit at the M7 current, and missed model_settling by 24.6% at tt
+(53.7 ns against 43.1 ns). Taking the plate capacitances in hold with the closed switches'
+channels and adding the first stage's lag brought it to 13.2%. The measured large-signal curves
+of the three stages brought it within 10% at every corner. The causes, and two changes that were
+not kept, are recorded in the design failures under the real-number model.

@@ -106,6 +106,18 @@ Each planted fault is a patch applied to a copy. In track_hold.toml the p1a pred
 
 Every row that is not met stands in signoff/pending with its worst figure and the reason, and the run prints that list. doc/failures.rst records what was tried, doc/design_review.rst the faults found in the plan and the run that covers each, and doc/crossings.rst the runs at the crossing corners outside CI.
 
+## Release
+
+`signoff run signoff/track_hold.toml --release`, run once on this revision, ends in SIGNOFF FAIL. The release bars allow nothing open, and three rows of the specification stand open. Each has three recorded attempts in doc/failures.rst, but none has the out_of_reach entry in the locked limits that would let it stand at a release, which only a review can add.
+
+| row | worst figure | limit | reason |
+|---|---|---|---|
+| ground_rejection | 25.0 dB at ss_cold, 28.5 dB at tt | at least 35 dB | the pair's bodies on vdd move the tail by a fifth of vss, and M2's gate capacitance couples it to plate B; the n1-side cascode, a second cascode on d2 and a filtered NMOS bias were tried |
+| noise | 292.2 uV at ff_hot, 278.1 uV at tt, 85 C | at most 200 uV | the second stages give 143 uV in hold at tt; a smaller pair with N = 0.5, bias filters and M6 at lower gm/Id were tried, and none kept the other rows |
+| first_stage_gain | 37.7 dB at ff_hot, 43.9 dB at ss_hot | at least 46 dB | M1 and M1c share 0.50 V between the tail and n1 at ff_hot against saturation voltages of 0.19 V each |
+
+signoff/pending also lists two items of the project's own, from `make crossings` outside CI: the settling tail at fs (0.40 mV) and the first-stage gain at the fast-PMOS crossings.
+
 ## Running it
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator, tclsh with tcllib, make, gnuplot for the plots, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command, which is installed with the machine and not part of this repository. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
