@@ -67,7 +67,7 @@ Every figure below comes from the whole run of `signoff run signoff/track_hold.t
 | model settling | model.settle_error_pct | at most 10% | 2.6 | 0.6 | 5.6 | 9.4 | met |
 | SFDR (stretch) | model.sfdr_db | at least 66 dB | 83.8 | 68.7 | 77.5 | 91.2 | met |
 
-The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (44.2, 52.1, 60.9 and 37.6 ns against 43.1, 51.8, 57.7 and 34.4 ns) and a 0.4 V sine at 2.490 MHz through the ADC's switch. doc/model.rst describes the model and its long records, and doc/datasheet.rst is the datasheet.
+The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (44.2, 52.1, 60.9 and 37.6 ns against 43.1, 51.8, 57.7 and 34.4 ns) and a 0.4 V sine at 2.490 MHz through the ADC's switch. [doc/model.rst](doc/model.rst) describes the model and its long records, and [doc/datasheet.rst](doc/datasheet.rst) is the datasheet.
 
 The project's own rows, from the design review:
 
@@ -102,7 +102,7 @@ loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by na
 
 `signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 82 devices and 15 ports matched, and dc_gain extracted from 74.6 dB (ff_hot) to 91.6 dB against 66 dB. The core measures 37437 um2.
 
-Each planted fault is a patch applied to a copy. In track_hold.toml the p1a predriver wired to p1's source is caught by the phase lead row, and the PMOS master drawn at the tail's full size (the tail mirror ratio 1 in place of 4, every vbp branch at about a quarter of its current) moves the model's parameters and is caught by the model's settling row (122.7 ns at tt). In amp_core.toml the tap strips' diffusion contacts left out of the layout script are caught by LVS.
+Each planted fault is a patch applied to a copy. In track_hold.toml the p1a predriver wired to p1's source is caught by the phase lead row, and the PMOS master drawn at the tail's full size (the tail mirror ratio 1 in place of 4, every vbp branch at about a quarter of its current) moves the model's parameters and is caught by the model's settling row (114 to 144 ns over the corners). In amp_core.toml the tap strips' diffusion contacts left out of the layout script are caught by LVS.
 
 Every row that is not met stands in signoff/pending with its worst figure and the reason, and the run prints that list. doc/failures.rst records what was tried, doc/design_review.rst the faults found in the plan and the run that covers each, and doc/crossings.rst the runs at the crossing corners outside CI.
 
@@ -130,7 +130,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 4 min 55 s in all, of which the benches of signoff/track_hold.toml took 266 s. .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone with an empty HOME on 8 cores, .ci/run took 8 min 13 s in all, of which the benches of signoff/track_hold.toml took 321 s and its planted faults 133 s. .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
