@@ -119,6 +119,34 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+proc series {x y} {
+    expr {$x * $y / ($x + $y)}
+}
+
+# one parameter a line of the model's parameter file
+proc parameter {name value note} {
+    global lines
+    if {![string is double -strict $value]} {
+        fail "parameter $name is '$value', not a number"
+    }
+    lappend lines [format "localparam real %-10s = %.6e;  // %s" $name $value $note]
+}
+
+# a curve on the model's grid of 33 points, one line
+proc curve {name values note} {
+    global lines
+    if {[llength $values] != 33} {
+        fail "curve $name has [llength $values] points, not 33"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            fail "curve $name holds '$value', not a number"
+        }
+    }
+    lappend lines [format "localparam real %s \[33\] = '{%s};  // %s" $name \
+        [join [lmap value $values {format %.6e $value}] ", "] $note]
+}
+
 proc run_tool {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
         fail "[lindex $args 1] failed: $output"
@@ -156,12 +184,8 @@ need $steps {dv_b,levels dv_b,volts dv_br,volts} charges_b
 set edges [simulate charges_p2 [localise [slurp [file join $root benches model charges_p2.sp]] $form]]
 need $edges {q_out_p2,levels q_out_p2,coulombs q_c_p2,coulombs hold_delays,seconds track_delays,seconds} charges_p2
 
-# parameters, one a line
 # plate capacitances from the two decks: plate b is the core's inn load less cs in series
 # with the open plate a; the plates in hold take the closed switches' channels with them
-proc series {x y} {
-    expr {$x * $y / ($x + $y)}
-}
 set cs [dict get $sampler cs]
 set csr [dict get $sampler csr]
 set c_br [dict get $sampler c_br]
@@ -177,29 +201,9 @@ set levels [dict get $sampler r_s1,levels]
 if {[llength $levels] != 33 || abs([lindex $levels 0] - 0.5) > 1e-9 || abs([lindex $levels end] - 1.3) > 1e-9} {
     fail "the switch sweeps must run 0.5 to 1.3 V in 33 points, got '$levels'"
 }
-set lines {}
-proc parameter {name value note} {
-    global lines
-    if {![string is double -strict $value]} {
-        fail "parameter $name is '$value', not a number"
-    }
-    lappend lines [format "localparam real %-10s = %.6e;  // %s" $name $value $note]
-}
 
-# a curve on the model's grid of 33 points, one line
-proc curve {name values note} {
-    global lines
-    if {[llength $values] != 33} {
-        fail "curve $name has [llength $values] points, not 33"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            fail "curve $name holds '$value', not a number"
-        }
-    }
-    lappend lines [format "localparam real %s \[33\] = '{%s};  // %s" $name \
-        [join [lmap value $values {format %.6e $value}] ", "] $note]
-}
+# parameters, one a line
+set lines {}
 parameter vdd $vdd "supply of corner $corner"
 curve i1 [dict get $core i1,amperes] "first-stage current out of n1 at vid -0.4 to 0.4 V from rest, core"
 curve i6 [dict get $core i6,amperes] "output stage current into vout at n1 -0.32 to 0.32 V from rest, core"
