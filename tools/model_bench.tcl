@@ -67,9 +67,11 @@ proc simulate {name text} {
     if {$status} {
         fail "ngspice failed on $name ($message), see $log"
     }
+    # ngspice goes on after a failed analysis or expression, and prints the error mid-line
+    # after a sweep's progress, so look for it anywhere
     foreach line [split $output \n] {
-        if {[regexp {^error:} $line] || [regexp {^Error:} $line]} {
-            fail "$name: $line, see $log"
+        if {[regexp {^error:|Error:|simulation\(s\) aborted|doAnalyses|[Tt]imestep too small} $line]} {
+            fail "$name: [string trim $line], see $log"
         }
     }
     set figures {}
@@ -145,6 +147,22 @@ proc curve {name values note} {
     }
     lappend lines [format "localparam real %s \[33\] = '{%s};  // %s" $name \
         [join [lmap value $values {format %.6e $value}] ", "] $note]
+}
+
+# settle.tcl's options as the step bench's post gives them, so both steps are measured alike
+proc step_post_options {} {
+    global root
+    set toml [slurp [file join $root signoff track_hold.toml]]
+    if {![regexp {\[\[bench\]\]\s*name = "step"\s*deck = "[^"]*"\s*post = "tclsh tools/settle.tcl ([^"]*)"} \
+            $toml -> options]} {
+        fail "signoff/track_hold.toml has no step bench whose post runs tools/settle.tcl"
+    }
+    set options [string map [list ' \"] $options]
+    set index [lsearch -exact $options -file]
+    if {$index < 0} {
+        fail "the step bench's post gives settle.tcl no -file"
+    }
+    return [lreplace $options $index $index+1]
 }
 
 proc run_tool {args} {
@@ -265,7 +283,7 @@ set deck [slurp [file join $root benches step.sp]]
 regsub -all -line {^\.include \.\./(build|spice)/.*$\n} $deck {} deck
 regsub -line {^.*$} $deck "&\n.include header.spice\n.include cells.spice" deck
 simulate step [localise $deck $form]
-set settle_options {-column v(vout) -clock v(clk) -clock-edge fall -clock-after 250e-9 -final 645e-9}
+set settle_options [step_post_options]
 set transistor [run_tool tclsh [file join $root tools settle.tcl] -file [file join $folder step.txt] {*}$settle_options]
 
 # the model on the same step, then the near-Nyquist sine through the ADC's switch

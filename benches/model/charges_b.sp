@@ -43,10 +43,19 @@ foreach hold 40n 120n 200n
     echo error: charges_b: p1a did not fall after $hold
     quit 1
   end
+
+  * a failed measure keeps the last hold's value, so start from one that no plate reaches
+  foreach name b_before b_after br_before br_after
+    let $name = 1000
+  end
   meas tran b_before find v(inn) at=$&before
   meas tran b_after find v(inn) at=$&after
   meas tran br_before find v(xcore.xcomp.br) at=$&before
   meas tran br_after find v(xcore.xcomp.br) at=$&after
+  if b_before ge 1000 or b_after ge 1000 or br_before ge 1000 or br_after ge 1000
+    echo error: charges_b: a plate level is missing around $hold
+    quit 1
+  end
   let step_b = b_after - b_before
   let step_br = br_after - br_before
   set steps_b = ( $steps_b $&step_b )

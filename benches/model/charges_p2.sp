@@ -56,10 +56,17 @@ foreach hold 40n 120n 200n
   let stop = p2_rise + 20n
   let base_from = $hold - 6n
   let base_to = $hold - 1n
+  foreach name out_base c_base out_total c_total
+    let $name = 1000
+  end
   meas tran out_base avg i(vout_tie) from=$&base_from to=$&base_to
   meas tran c_base avg i(vc_tie) from=$&base_from to=$&base_to
   meas tran out_total integ i(vout_tie) from=$&start to=$&stop
   meas tran c_total integ i(vc_tie) from=$&start to=$&stop
+  if out_base ge 1000 or c_base ge 1000 or out_total ge 1000 or c_total ge 1000
+    echo error: charges_p2: a current or charge measure is missing after $hold
+    quit 1
+  end
   let charge_out = out_total - out_base * (stop - start)
   let charge_c = c_total - c_base * (stop - start)
   set charges_out = ( $charges_out $&charge_out )
