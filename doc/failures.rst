@@ -208,7 +208,7 @@ Real-number model
 -----------------
 
 Model settling with linear stages
-   The first model bench at tt gave 53.7 ns for the model's step against 43.1 ns on the transistors, 24.6% apart, with ``signoff sim signoff/track_hold.toml model --corner tt`` on the extracted core. The linearised model had the transistors' hold-loop gain within 2% and 2 degrees at 34 MHz, and the open-loop vout to c ratio with n1 driven agreed within 0.3% at 20 MHz, so the small-signal parts were right. Three causes were found. The plates' capacitances had been measured with every switch open, so the closed S3 and S3r channels were missing from vout and c in hold (0.31 pF on plate A, 0.32 pF on plate A'). The first stage's mirror and cascode poles were missing (6.5 degrees at 30 MHz, 0.63 ns). The pair was a tanh through its small-signal transconductance, and M6 and M6c were linear below the M7 limit, where the measured output stage sinks 1.28 mA at 0.2 V above rest against 0.61 mA for a linear one. M6 pulls vout down hard when the replica's charge lifts c and n1 at p2, and the linear stage missed that dip. The plate capacitances are now taken in hold and the lag is a parameter (13.2% at tt), and the three stages are measured curves on a grid of 33 points (2.6% at tt, 0.6% at ss_cold, 5.6% at ss_hot, 9.4% at ff_hot).
+   The first model bench at tt gave 53.7 ns for the model's step against 43.1 ns on the transistors, 24.6% apart, with ``signoff sim signoff/track_hold.toml model --corner tt`` on the extracted core. The model's parameters of that run, taken as a linear network in python3, gave the hold-loop gain of ``signoff sim`` loop at tt within 2% and 2 degrees at 34 MHz, and the open-loop vout to c ratio with n1 driven within 0.3% of a core deck run the same way at 20 MHz, so the small-signal parts were right. Three causes were found. The plates' capacitances had been measured with every switch open, so the closed S3 and S3r channels were missing from vout and c in hold (0.31 pF on plate A, 0.32 pF on plate A'). The first stage's mirror and cascode poles were missing (6.5 degrees at 30 MHz, 0.63 ns). The pair was a tanh through its small-signal transconductance, and M6 and M6c were linear below the M7 limit, where the measured output stage sinks 1.28 mA at 0.2 V above rest against 0.61 mA for a linear one. M6 pulls vout down hard when the replica's charge lifts c and n1 at p2, and the linear stage missed that dip. The plate capacitances are now taken in hold and the lag is a parameter (13.2% at tt), and the three stages are measured curves on a grid of 33 points (2.6% at tt, 0.6% at ss_cold, 5.6% at ss_hot, 9.4% at ff_hot).
 
 Model settling at ff_hot
-   At ff_hot the model enters the 0.1% band 3.2 ns after the transistors (37.6 against 34.4 ns), although its hold-loop gain is within 4% and 2 degrees of the loop bench's at 33.5 MHz. Between 4 and 20 ns the model's c falls up to 32 mV below vout, where the transistors' falls 23 mV, and the difference decays through Rd with about 6 ns. At the hold edge the transistors' c rises 50 mV before vout moves, while in the model S3 and S3r close at one instant, so the model starts the slew without that head start. The row is met with 0.6% to spare. Two attempts to close the gap were not kept. M6's gate to drain (67 fF, measured as the current into vout with n1 driven) taken out of n1's and vout's capacitance and put between them made it 20.8% at ff_hot with the two-unit Cbc of the crossing attempts, against 15.8% without it. Left in both node capacitances as well, it gave 8.6%, which is only the extra 67 fF on vout and not a model of the circuit.
+   In ``signoff run signoff/track_hold.toml`` the model at ff_hot enters the 0.1% band 3.2 ns after the transistors (37.6 against 34.4 ns), although its hold-loop gain, worked out from the model's parameters of that run as a linear network in python3, is within 4% and 2 degrees of the loop bench's at 33.5 MHz (``signoff sim`` loop at ff_hot). Between 4 and 20 ns the model's c falls up to 32 mV below vout, where the transistors' falls 23 mV, and the difference decays through Rd with about 6 ns. At the hold edge the transistors' c rises 50 mV before vout moves, while in the model S3 and S3r close at one instant, so the model starts the slew without that head start. The row is met with 0.6% to spare. Two attempts to close the gap were not kept. M6's gate to drain (67 fF, measured as the current into vout with n1 driven) taken out of n1's and vout's capacitance and put between them made it 20.8% at ff_hot with the two-unit Cbc of the crossing attempts, against 15.8% without it. Left in both node capacitances as well, it gave 8.6%, which is only the extra 67 fF on vout and not a model of the circuit.
