@@ -19,23 +19,6 @@ proc grid {from to shortest longest} {
     return $times
 }
 
-# wrdata layout: header of vector names, then rows
-proc wave_lines {names formula times} {
-    set lines [list [join [lmap name [list time {*}$names] {format " %-15s" $name}] ""]]
-    foreach t $times {
-        set row [format " %.8e " $t]
-        foreach value [apply [list t $formula] $t] {
-            append row [format " %.8e " $value]
-        }
-        lappend lines $row
-    }
-    return $lines
-}
-
-proc wave_file {names formula times} {
-    scratch [join [wave_lines $names $formula $times] \n]\n
-}
-
 # reference ramp, output off by a plateau around each sample
 proc held {t first second} {
     set reference [expr {0.6 + 0.5e6 * $t}]

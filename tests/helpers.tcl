@@ -29,6 +29,23 @@ proc run {script args} {
     return [list $status [slurp $out] [slurp $err]]
 }
 
+# wrdata layout: header of vector names, then rows
+proc wave_lines {names formula times} {
+    set lines [list [join [lmap name [list time {*}$names] {format " %-15s" $name}] ""]]
+    foreach t $times {
+        set row [format " %.8e " $t]
+        foreach value [apply [list t $formula] $t] {
+            append row [format " %.8e " $value]
+        }
+        lappend lines $row
+    }
+    return $lines
+}
+
+proc wave_file {names formula times} {
+    scratch [join [wave_lines $names $formula $times] \n]\n
+}
+
 proc expect {result name expected tolerance} {
     lassign $result status output message
     if {[regexp -line "^$name = (\\S+)\$" $output -> value] && abs($value - $expected) <= $tolerance} {

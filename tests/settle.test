@@ -19,23 +19,6 @@ proc grid {from to shortest longest} {
     return $times
 }
 
-# wrdata layout: header of vector names, then rows
-proc wave_lines {names formula times} {
-    set lines [list [join [lmap name [list time {*}$names] {format " %-15s" $name}] ""]]
-    foreach t $times {
-        set row [format " %.8e " $t]
-        foreach value [apply [list t $formula] $t] {
-            append row [format " %.8e " $value]
-        }
-        lappend lines $row
-    }
-    return $lines
-}
-
-proc wave_file {names formula times} {
-    scratch [join [wave_lines $names $formula $times] \n]\n
-}
-
 # clk falls through 0.9 V at 20 ns, a grid point as at a clk breakpoint
 set start 20e-9
 set times [concat [grid 0 $start 0.05e-9 0.3e-9] [lrange [grid $start 320e-9 0.05e-9 0.3e-9] 1 end]]

@@ -87,12 +87,12 @@ test sfdr-1.7 {figures in order} -body {
 
 test sfdr-2.1 {record too short} -body {
     set record [record 32 {tones $n 32 15 0.4 0.3}]
-    failure [run sfdr.tcl -file $record -column v(held) -cycles 15] "$record holds 32 samples, *power of two of at least 64"
+    failure [run sfdr.tcl -file $record -column v(held) -cycles 15] "$record gives 32 samples, *power of two of at least 64"
 } -result ok
 
 test sfdr-2.2 {record not a power of two} -body {
     set record [record 500 {tones $n 500 249 0.4 0.3}]
-    failure [run sfdr.tcl -file $record -column v(held) -cycles 249] "$record holds 500 samples, *power of two*"
+    failure [run sfdr.tcl -file $record -column v(held) -cycles 249] "$record gives 500 samples, *power of two*"
 } -result ok
 
 test sfdr-2.3 {tone a tenth of a bin off} -body {
@@ -197,6 +197,47 @@ test sfdr-3.3 {garbled record writes no spectrum} -body {
 test sfdr-3.4 {spectrum that cannot be written} -body {
     set path [file join [spectrum_path] spectrum.txt]
     failure [run sfdr.tcl -file $clean -column v(held) -cycles 255 -spectrum $path] "cannot write the spectrum: *"
+} -result ok
+
+# held values from 300 ns, 100 ns of hold then 100 ns of track at vref
+# the third harmonic of 31 in 64 folds to 93 - 64 = 29
+proc held_wave {} {
+    set lines [list [format " %-15s %-15s" time v(vout)]]
+    lappend lines [format " %.8e  %.8e " 0.0 0.5]
+    for {set k 0} {$k < 64} {incr k} {
+        set start [expr {300e-9 + 200e-9 * $k}]
+        set value [tones $k 64 31 0.4 0.3 29 [dbc -60] 1.1]
+        foreach t [list $start [expr {$start + 99.9e-9}]] level [list $value $value] {
+            lappend lines [format " %.8e  %.12e " $t $level]
+        }
+        foreach t [list [expr {$start + 100e-9}] [expr {$start + 199.9e-9}]] {
+            lappend lines [format " %.8e  %.8e " $t 0.5]
+        }
+    }
+    scratch [join $lines \n]\n
+}
+
+set wave [held_wave]
+
+test sfdr-4.1 {held values read at the end of each hold} -body {
+    set result [run sfdr.tcl -file $wave -column v(vout) -cycles 31 -first 395e-9 -period 200e-9 -count 64]
+    list [expect $result sfdr_db 60 0.01] [expect $result spur_bin 29 0] [expect $result fundamental_v 0.4 1e-6]
+} -result {ok ok ok}
+
+test sfdr-4.2 {grid read in track finds no tone} -body {
+    failure [run sfdr.tcl -file $wave -column v(vout) -cycles 31 -first 495e-9 -period 200e-9 -count 64] "*bin 31 *numerical noise"
+} -result ok
+
+test sfdr-4.3 {grid past the end of the wave} -body {
+    failure [run sfdr.tcl -file $wave -column v(vout) -cycles 31 -first 595e-9 -period 200e-9 -count 64] "time 1.3195e-05 s is outside the data*"
+} -result ok
+
+test sfdr-4.4 {grid without its period} -body {
+    failure [run sfdr.tcl -file $wave -column v(vout) -cycles 31 -first 395e-9 -count 64] "missing option -period"
+} -result ok
+
+test sfdr-4.5 {grid count not a power of two} -body {
+    failure [run sfdr.tcl -file $wave -column v(vout) -cycles 31 -first 395e-9 -period 200e-9 -count 60] "$wave gives 60 samples, *power of two*"
 } -result ok
 
 foreach path $scratchFiles {

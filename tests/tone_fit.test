@@ -19,23 +19,6 @@ proc grid {from to shortest longest} {
     return $times
 }
 
-# wrdata layout: header of vector names, then rows
-proc wave_lines {names formula times} {
-    set lines [list [join [lmap name [list time {*}$names] {format " %-15s" $name}] ""]]
-    foreach t $times {
-        set row [format " %.8e " $t]
-        foreach value [apply [list t $formula] $t] {
-            append row [format " %.8e " $value]
-        }
-        lappend lines $row
-    }
-    return $lines
-}
-
-proc wave_file {names formula times} {
-    scratch [join [wave_lines $names $formula $times] \n]\n
-}
-
 # 25 us at 5 to 50 ns steps, fit over two periods of 100 kHz
 set times [grid 0 25e-6 5e-9 50e-9]
 set fit [list -column v(vout) -from 2e-6 -to 22e-6 -frequency 100e3 -amplitude 20e-3]

@@ -77,7 +77,9 @@ proc write_spectrum {path powers fundamental} {
 }
 
 proc sfdr {arguments} {
-    set options [waveform::options $arguments {-file {} -column {} -cycles {} -spectrum {}}]
+    set options [waveform::options $arguments {
+        -file {} -column {} -cycles {} -spectrum {} -first {} -period {} -count {}
+    }]
     waveform::require $options -file -column -cycles
     set cycles [dict get $options -cycles]
     if {![string is integer -strict $cycles] || $cycles < 1} {
@@ -89,14 +91,21 @@ proc sfdr {arguments} {
         error "-cycles $cycles is even, so not coprime with a power-of-two record"
     }
 
+    # a time wave read on a grid of instants, or one held value a row
     set path [dict get $options -file]
     set wave [waveform::load $path]
     if {[catch {waveform::column $wave [dict get $options -column]} values]} {
         error "$path: $values"
     }
+    set grid [expr {[dict get $options -first] ne "" || [dict get $options -period] ne "" || [dict get $options -count] ne ""}]
+    if {$grid} {
+        set options [dict set options -times {}]
+        set times [waveform::scale $wave]
+        set values [lmap t [waveform::sample_times $options] {waveform::at $times $values $t}]
+    }
     set count [llength $values]
     if {$count < 64 || ($count & ($count - 1))} {
-        error "$path holds $count samples, the FFT needs a power of two of at least 64"
+        error "$path gives $count samples, the FFT needs a power of two of at least 64"
     }
     if {$cycles >= $count / 2} {
         error "-cycles $cycles is not below half the $count samples of $path"

@@ -182,6 +182,47 @@ proc waveform::at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# sample instants, listed or on a grid
+proc waveform::sample_times {options} {
+    set listed [expr {[dict get $options -times] ne ""}]
+    set grid 0
+    foreach name {-first -period -count} {
+        if {[dict get $options $name] ne ""} {
+            set grid 1
+        }
+    }
+    if {$listed == $grid} {
+        error "give either -times or all of -first, -period and -count"
+    }
+
+    if {$listed} {
+        set times {}
+        foreach t [dict get $options -times] {
+            if {![finite $t]} {
+                error "-times holds '$t', not a finite number"
+            }
+            lappend times [expr {double($t)}]
+        }
+        return $times
+    }
+
+    require $options -first -period -count
+    set first [number $options -first]
+    set period [number $options -period]
+    set count [dict get $options -count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "-count must be a positive integer, got '$count'"
+    }
+    if {$period <= 0} {
+        error "-period must be positive, got $period"
+    }
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$first + $k * $period}]
+    }
+    return $times
+}
+
 # check a window and count the samples in it
 proc waveform::window {times from to {minimum 0}} {
     if {$to <= $from} {
