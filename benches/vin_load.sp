@@ -53,6 +53,7 @@ foreach case 1 2
   set low = 1e6
   set high = 0
   set count = 0
+  set tags = ( at_0v5 at_0v6 at_0v7 at_0v8 at_0v9 at_1v0 at_1v1 at_1v2 at_1v3 )
   repeat 9
     let level = 0.5 + 0.1 * $count
     set level_text = "$&level"
@@ -72,25 +73,20 @@ foreach case 1 2
       quit 1
     end
     let picofarad = 1e12 * farad
+    let index = $count + 1
+    set tag = $tags[$&index]
+    echo {$name}_{$tag}_pf = $&picofarad
     if picofarad < $low
       set low = "$&picofarad"
     end
     if picofarad > $high
       set high = "$&picofarad"
     end
-    if $count = 0
-      set at_low = "$&picofarad"
-    end
-    if $count = 8
-      set at_high = "$&picofarad"
-    end
     let next = $count + 1
     set count = "$&next"
   end
   echo {$name}_min_pf = $low
   echo {$name}_max_pf = $high
-  echo {$name}_at_0v5_pf = $at_low
-  echo {$name}_at_1v3_pf = $at_high
 end
 .endc
 .end
