@@ -20,7 +20,10 @@ xdriver clock_source clk vdd 0 clock_driver
 * with 31 in 64 only the 30th and 32nd harmonics fold next to the tone
 * the 0.3 rad start keeps the samples off the sine's peaks and zeros
 vsignal signal 0 sin(0.9 0.4 2.421875meg 0 0 17.19)
-rsource signal vin 1k
+
+* the source resistance is a parameter, so that make sfdr can run others with --at
+.param source_resistance = 1k
+rsource signal vin {source_resistance}
 
 xdut vdd 0 vin vref iref clk en vout track_hold
 xload vout 0 adc_load

@@ -6,6 +6,7 @@ module track_hold_bench;
     logic clk = 1'b1;
     logic adc_switching = 1'b0;
     real signal = 0.5;
+    real source_resistance = 1e3;
     real vout;
     real c;
     real adc_top;
@@ -27,6 +28,8 @@ module track_hold_bench;
     bit sine;
     bit adc;
     real amplitude;
+    real phase = 0.0;
+    real read_before = 0.0;
     int samples;
     int cycles;
     real levels[$];
@@ -184,6 +187,19 @@ module track_hold_bench;
         return value;
     endfunction
 
+    function automatic real positive_real(string name);
+        real value;
+        if (!parse_real(required(name), value) || value <= 0.0)
+            $fatal(1, "+%s=%s is not a positive number", name, plusargs[name]);
+        return value;
+    endfunction
+
+    // the source behind vin, 1 kOhm as in the benches unless +source is given
+    task automatic source_plusarg();
+        if (plusargs.exists("source"))
+            source_resistance = positive_real("source");
+    endtask
+
     function automatic bit adc_plusarg();
         if (!plusargs.exists("adc"))
             return 1'b0;
@@ -252,7 +268,8 @@ module track_hold_bench;
         int measured_fall = ticks(300e-9 + RAMP / 2.0);
         real t;
         real clock;
-        allow("step", '{"mode", "out"});
+        allow("step", '{"mode", "out", "source"});
+        source_plusarg();
         open_out('{"time", "v(vout)", "v(c)", "v(clk)"});
         adc_switching = 1'b0;
         for (int k = 0; k <= last; k++) begin
@@ -271,15 +288,16 @@ module track_hold_bench;
         end
     endtask
 
-    // one held value a period
-    // read the held value as the ADC's switch would leave, and the signal as p1a falls
+    // one held value a period, read as the ADC's switch leaves in the next track, or with
+    // +before that long ahead of the next track
+    // the signal column is the signal as p1a falls
     task automatic run_periods(int periods, int warm_up);
         int period_ticks = ticks(PERIOD);
         int track_ticks = ticks(PERIOD / 2.0);
-        int sample_ticks = model.TICKS_ADC_LEAVE;
-        int last = periods * period_ticks + sample_ticks;
+        int read_ticks = read_before > 0.0 ? period_ticks - ticks(read_before) : period_ticks + model.TICKS_ADC_LEAVE;
+        int last = (periods - 1) * period_ticks + read_ticks;
         int period;
-        int phase;
+        int held;
         real t;
         real reference = 0.0;
         logic p1a_before;
@@ -287,16 +305,16 @@ module track_hold_bench;
         adc_switching = adc;
         for (int k = 0; k <= last; k++) begin
             period = k / period_ticks;
-            phase = k % period_ticks;
-            if (phase == sample_ticks && period > warm_up) begin
+            held = (k - read_ticks) / period_ticks;
+            if (k >= read_ticks && (k - read_ticks) % period_ticks == 0 && held >= warm_up) begin
                 require_finite("the held value", adc ? adc_top : vout, k * model.DT);
-                $fwrite(out_file, " %.8e  %.8e  %.8e \n", real'(period - 1 - warm_up), reference, adc ? adc_top : vout);
+                $fwrite(out_file, " %.8e  %.8e  %.8e \n", real'(held - warm_up), reference, adc ? adc_top : vout);
             end
             if (k < last) begin
                 t = k * model.DT;
-                clk = phase < track_ticks;
+                clk = k % period_ticks < track_ticks;
                 if (sine)
-                    signal = 0.9 + amplitude * $sin(2.0 * PI * cycles / samples * t / PERIOD);
+                    signal = 0.9 + amplitude * $sin(2.0 * PI * cycles / samples * t / PERIOD + phase * PI / 180.0);
                 else
                     signal = levels[period < periods ? period : periods - 1];
                 p1a_before = p1a;
@@ -308,20 +326,35 @@ module track_hold_bench;
     endtask
 
     task automatic run_sine();
-        allow("sine", '{"mode", "out", "samples", "cycles", "amplitude", "adc"});
+        int warm_up = WARM_UP;
+        allow("sine", '{"mode", "out", "samples", "cycles", "amplitude", "adc", "source", "phase", "warmup", "before"});
         samples = positive_count("samples");
         cycles = positive_count("cycles");
-        if (!parse_real(required("amplitude"), amplitude) || amplitude <= 0.0)
-            $fatal(1, "+amplitude=%s is not a positive number", plusargs["amplitude"]);
+        amplitude = positive_real("amplitude");
         adc = adc_plusarg();
+        source_plusarg();
+
+        // phase in degrees at t = 0, as SPICE's sin source takes it
+        if (plusargs.exists("phase") && !parse_real(required("phase"), phase))
+            $fatal(1, "+phase=%s is not a number", plusargs["phase"]);
+        if (plusargs.exists("warmup"))
+            warm_up = positive_count("warmup");
+
+        // a held value is read in hold, after p2 has closed S3
+        if (plusargs.exists("before")) begin
+            read_before = positive_real("before");
+            if (read_before >= PERIOD / 2.0 - model.t_p2)
+                $fatal(1, "+before=%s does not leave the read in hold after p2 rises", plusargs["before"]);
+        end
         sine = 1'b1;
-        run_periods(WARM_UP + samples, WARM_UP);
+        run_periods(warm_up + samples, warm_up);
     endtask
 
     task automatic run_levels();
-        allow("levels", '{"mode", "out", "levels", "adc"});
+        allow("levels", '{"mode", "out", "levels", "adc", "source"});
         read_levels(required("levels"));
         adc = adc_plusarg();
+        source_plusarg();
         sine = 1'b0;
         run_periods(levels.size(), 0);
     endtask

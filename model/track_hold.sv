@@ -3,6 +3,7 @@ module track_hold_model (
     input  logic clk,
     input  logic adc_switching,
     input  real  signal,
+    input  real  source_resistance,
     output real  vout,
     output real  c,
     output real  adc_top,
@@ -23,7 +24,6 @@ module track_hold_model (
     localparam real OUT_REST = 0.9;
     localparam real V_MID = 0.9;
     localparam real G2_SPAN = 0.4;
-    localparam real R_SOURCE = 1e3;
 
     // grids of the measured curves
     localparam real VID_FIRST = -0.4;
@@ -75,7 +75,7 @@ module track_hold_model (
     real b = VREF;
     real ar = VREF;
     real br = VREF + c_offset;
-    real vin_last = VREF;
+    real vin = VREF;
     logic clk_last = 1'b1;
     int since = TICKS_SETTLED;
     logic p1_last = 1'b1;
@@ -129,7 +129,7 @@ module track_hold_model (
         real out_start, comp_start, a_start, b_start, ar_start, br_start;
         real c_out_node;
         real r1, r1r, r3, r3r;
-        real vin;
+        real c_vin, g_s1, g_s1r, vin_now;
         real vid, z, i_cc, i_out_stage, i_comp_stage, g2;
         real i_s1, i_s2, i_s3, i_s1r, i_s2r, i_s3r;
         real dn1_rate, i1_rate, vcc_rate, out_rate, comp_rate, a_rate, b_rate, ar_rate, br_rate;
@@ -149,7 +149,7 @@ module track_hold_model (
         c_out_node = load_now ? c_out + c_load : c_out;
 
         // charge steps as p1a falls
-        q_b = quadratic(q_b_0, q_b_1, q_b_2, vin_last);
+        q_b = quadratic(q_b_0, q_b_1, q_b_2, vin);
         a_start = a;
         b_start = b;
         ar_start = ar;
@@ -175,13 +175,15 @@ module track_hold_model (
             comp_start = comp + quadratic(q_c_p2_0, q_c_p2_1, q_c_p2_2, 0.5 * (ar + comp)) / c_comp;
         end
 
-        // vin behind the bench's source resistance, switches at the last step's vin
-        r1 = lookup(r_s1, LEVEL_FIRST, LEVEL_STEP, vin_last);
-        r1r = lookup(r_s1r, LEVEL_FIRST, LEVEL_STEP, vin_last);
-        if (p1_now)
-            vin = (signal / R_SOURCE + a_start / r1 + ar_start / r1r) / (1.0 / R_SOURCE + 1.0 / r1 + 1.0 / r1r);
-        else
-            vin = signal;
+        // vin behind the source, its own load and the two S1 paths, by backward Euler on its
+        // node, because S1's few ohms make it far stiffer than the 2 ps step allows explicitly
+        r1 = lookup(r_s1, LEVEL_FIRST, LEVEL_STEP, vin);
+        r1r = lookup(r_s1r, LEVEL_FIRST, LEVEL_STEP, vin);
+        c_vin = p1_now ? lookup(c_vin_track, LEVEL_FIRST, LEVEL_STEP, vin) : lookup(c_vin_hold, LEVEL_FIRST, LEVEL_STEP, vin);
+        g_s1 = p1_now ? 1.0 / r1 : 0.0;
+        g_s1r = p1_now ? 1.0 / r1r : 0.0;
+        vin_now = (c_vin / DT * vin + signal / source_resistance + g_s1 * a_start + g_s1r * ar_start)
+            / (c_vin / DT + 1.0 / source_resistance + g_s1 + g_s1r);
 
         // amplifier
         vid = VREF - b_start;
@@ -196,10 +198,10 @@ module track_hold_model (
         // switch currents, into vout and c
         r3 = lookup(r_s3, LEVEL_FIRST, LEVEL_STEP, out_start);
         r3r = lookup(r_s3r, LEVEL_FIRST, LEVEL_STEP, comp_start);
-        i_s1 = p1_now ? (vin - a_start) / r1 : 0.0;
+        i_s1 = g_s1 * (vin_now - a_start);
         i_s2 = p1a_now ? (b_start - out_start) / r_s2 : 0.0;
         i_s3 = p2_now ? (a_start - out_start) / r3 : 0.0;
-        i_s1r = p1_now ? (vin - ar_start) / r1r : 0.0;
+        i_s1r = g_s1r * (vin_now - ar_start);
         i_s2r = p1a_now ? (br_start - comp_start) / r_s2r : 0.0;
         i_s3r = p2_now ? (ar_start - comp_start) / r3r : 0.0;
 
@@ -226,7 +228,7 @@ module track_hold_model (
         b <= b_start + DT * b_rate;
         ar <= ar_start + DT * ar_rate;
         br <= br_start + DT * br_rate;
-        vin_last <= vin;
+        vin <= vin_now;
         clk_last <= clk;
         since <= elapsed < TICKS_SETTLED ? elapsed + 1 : TICKS_SETTLED;
         p1_last <= p1_now;

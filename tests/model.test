@@ -201,6 +201,91 @@ test model-2.5 {slow sine: one row a period, signal as p1a falls, held one pedes
     list [lrange $checks 0 2] [lsort -unique [lrange $checks 3 end]]
 } -result {{0 {sample v(signal) v(held)} 17} 1}
 
+# vin's own load in track: nearly none, 5 pF and 2.5 pF, on the pedestal set
+proc vin_load_set {name farads} {
+    parameter_set $name [list q_b_1 0 q_b_2 0 q_br 0 q_out_p2_0 0 q_c_p2_0 0 q_b_0 1e-15 cs 1e-12 \
+        c_vin_track [lrepeat 33 [expr {$farads + 1e-15}]]]
+}
+set unloaded [vin_load_set unloaded 0]
+
+# the lag that a load adds to the held samples of a slow sine, as the part of the difference
+# along the signal's slope at p1a over whole cycles, since the lag's second-order part lies
+# along the signal itself
+proc added_lag {load source} {
+    set plain [file join $::root unloaded_sine.txt]
+    set heavy [file join $::root loaded_sine.txt]
+    set arguments [list +mode=sine +samples=16 +cycles=1 +amplitude=0.2 +source=$source]
+    model $::unloaded {*}$arguments +out=$plain
+    set result [model $load {*}$arguments +out=$heavy]
+    set tP1a [dict get [parameter_values $load] t_p1a]
+    set omega [expr {2 * acos(-1) / (16 * 200e-9)}]
+    set along 0.0
+    set norm 0.0
+    foreach first [lrange [table $plain] 1 end] second [lrange [table $heavy] 1 end] {
+        set t [expr {([lindex $first 0] + 16) * 200e-9 + 100e-9 + $tP1a}]
+        set slope [expr {0.2 * $omega * cos($omega * $t)}]
+        set along [expr {$along + ([lindex $second 2] - [lindex $first 2]) * $slope}]
+        set norm [expr {$norm + $slope * $slope}]
+    }
+    list [lindex $result 0] [expr {-$along / $norm}]
+}
+
+# vin lags the signal by the source times its whole load, so more load lags each sample by R
+# times the added farads. Both loads leave under a thousandth of the step from the plates at the
+# start of track by p1a, since what is left of that step would lag the samples further
+proc lag_check {result expected} {
+    lassign $result status lag
+    list $status [expr {abs($lag - $expected) < 0.03 * $expected ? "ok" : "$lag s, expected $expected s"}]
+}
+
+test model-4.1 {5 pF of vin's track load through 1 kOhm lags each held sample by 5 ns} -body {
+    lag_check [added_lag [vin_load_set loaded_5p 5e-12] 1000] 5e-9
+} -result {0 ok}
+
+test model-4.2 {half the load through twice the source lags it by the same 5 ns} -body {
+    lag_check [added_lag [vin_load_set loaded_2p5 2.5e-12] 2000] 5e-9
+} -result {0 ok}
+
+test model-4.3 {a record read 5 ns before track, from 90 degrees and one period of warm-up} -body {
+    set early [file join $root early.txt]
+    set late [file join $root late.txt]
+    set result [model $pedestal +mode=sine +samples=16 +cycles=1 +amplitude=0.2 +phase=90 +warmup=1 +before=5e-9 +out=$early]
+    model $pedestal +mode=sine +samples=16 +cycles=1 +amplitude=0.2 +phase=90 +warmup=1 +out=$late
+    set tP1a [dict get [parameter_values $pedestal] t_p1a]
+    set checks [list [lindex $result 0] [llength [table $early]]]
+    foreach row [lrange [table $early] 1 end] other [lrange [table $late] 1 end] {
+        lassign $row sample signal value
+        set t [expr {($sample + 1) * 200e-9 + 100e-9 + $tP1a}]
+        set expected [expr {0.9 + 0.2 * cos(2 * acos(-1) / 16 * $t / 200e-9)}]
+        lappend checks [expr {abs($signal - $expected) < 1e-7 && abs($value - [lindex $other 2]) < 0.1e-3}]
+    }
+    list [lrange $checks 0 1] [lsort -unique [lrange $checks 2 end]]
+} -result {{0 17} 1}
+
+test model-4.4 {parameters file without vin's track load does not build} -body {
+    set short [parameter_set no_vin_load {} c_vin_track]
+    failure [run model_run.tcl -parameters $short -work [file join $root no_vin_load_work] -- +mode=step +out=x] \
+        {*could not build the model*c_vin_track*}
+} -result ok
+
+foreach {number plusargs message} {
+    4.5 {+source=1k} {+source=1k is not a positive number}
+    4.6 {+source=-1000} {+source=-1000 is not a positive number}
+    4.7 {+phase=90deg} {+phase=90deg is not a number}
+    4.8 {+warmup=0} {+warmup=0 is not a positive whole number}
+    4.9 {+before=98e-9} {+before=98e-9 does not leave the read in hold after p2 rises}
+} {
+    test model-$number "sine plusarg that does not parse or fit: $plusargs" -body {
+        failure [model $pedestal +mode=sine +samples=16 +cycles=1 +amplitude=0.2 {*}$plusargs +out=[file join $root bad.txt]] \
+            "*$message"
+    } -result ok
+}
+
+test model-4.10 {a read instant that the levels mode does not take} -body {
+    failure [model $pedestal +mode=levels +levels=$levels +before=5e-9 +out=[file join $root bad.txt]] \
+        {*unknown plusarg +before for +mode=levels}
+} -result ok
+
 test model-3.1 {missing parameters file} -body {
     failure [run model_run.tcl -parameters [file join $root none model_parameters.svh] -work $work -- +mode=step +out=x] \
         {*no parameters file*}

@@ -56,6 +56,40 @@ proc localise {text form} {
     return $text
 }
 
+proc subcircuits {text} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# a bench's own deck for the run folder: the cells come from signoff's netlist, as signoff
+# drops a deck's own copies of them, and every other include from the project
+proc localise_bench {name form} {
+    global root netlist
+    set cells [subcircuits [slurp $netlist]]
+    set lines {}
+    foreach line [split [slurp [file join $root benches $name.sp]] \n] {
+        if {[regexp {^\.include\s+(\.\./\S+)\s*$} $line -> path]} {
+            set path [file normalize [file join $root benches $path]]
+            set copies 0
+            foreach subcircuit [subcircuits [slurp $path]] {
+                if {$subcircuit in $cells} {
+                    incr copies
+                }
+            }
+            if {$copies} {
+                continue
+            }
+            set line ".include $path"
+        }
+        lappend lines $line
+    }
+    set lines [linsert $lines 1 ".include header.spice" ".include cells.spice"]
+    return [localise [join $lines \n] $form]
+}
+
 # one ngspice run in the run folder; its figures and curves
 proc simulate {name text} {
     global folder
@@ -149,20 +183,105 @@ proc curve {name values note} {
         [join [lmap value $values {format %.6e $value}] ", "] $note]
 }
 
-# settle.tcl's options as the step bench's post gives them, so both steps are measured alike
-proc step_post_options {} {
-    global root
-    set toml [slurp [file join $root signoff track_hold.toml]]
-    if {![regexp {\[\[bench\]\]\s*name = "step"\s*deck = "[^"]*"\s*post = "tclsh tools/settle.tcl ([^"]*)"} \
-            $toml -> options]} {
-        fail "signoff/track_hold.toml has no step bench whose post runs tools/settle.tcl"
+# a tool's options as a bench's post gives them, less -file, so that the model's record is
+# measured as the transistors' is
+proc post_options {toml bench tool} {
+    set pattern [format {\[\[bench\]\]\s*name = "%s"\s*deck = "[^"]*"\s*post = "tclsh tools/%s ([^"]*)"} \
+        $bench [string map {. \\.} $tool]]
+    if {![regexp $pattern $toml -> options]} {
+        fail "the configuration has no $bench bench whose post runs tools/$tool"
     }
     set options [string map [list ' \"] $options]
     set index [lsearch -exact $options -file]
     if {$index < 0} {
-        fail "the step bench's post gives settle.tcl no -file"
+        fail "the $bench bench's post gives $tool no -file"
     }
     return [lreplace $options $index $index+1]
+}
+
+# the corners at which a row is judged, every corner if it names none
+proc row_corners {toml row} {
+    set start [string first "\[\[spec\]\]\nname = \"$row\"\n" $toml]
+    if {$start < 0} {
+        fail "the configuration has no row $row"
+    }
+    set end [string first "\n\[\[" $toml $start+1]
+    set block [string range $toml $start [expr {$end < 0 ? "end" : $end}]]
+    if {![regexp -line {^corners = \[([^\]]*)\]$} $block -> names]} {
+        return *
+    }
+    return [regexp -all -inline {[a-z0-9_]+} $names]
+}
+
+# a SPICE number with its scale suffix
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> value suffix]
+            || ![string is double -strict $value]} {
+        fail "'$text' is not a SPICE number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {double($value)}]
+}
+
+# the sine bench's stimulus as plusargs of the model's sine mode, read from its deck and post
+proc sine_plusargs {deck options} {
+    if {![regexp -line {^vsignal\s+signal\s+0\s+sin\(([^)]*)\)\s*$} $deck -> fields]
+            || [llength [set fields [regexp -all -inline {\S+} $fields]]] != 6} {
+        fail "the sine deck has no vsignal sin(offset amplitude frequency delay damping phase)"
+    }
+    lassign [lmap field $fields {spice_number $field}] offset amplitude frequency delay damping phase
+    if {![regexp -line {^vclock\s+clock_source\s+0\s+pulse\(([^)]*)\)\s*$} $deck -> clock]
+            || [llength [set clock [regexp -all -inline {\S+} $clock]]] != 7} {
+        fail "the sine deck has no vclock pulse of seven fields"
+    }
+    if {![regexp -line {^\.param source_resistance = (\S+)$} $deck -> source]} {
+        fail "the sine deck sets no .param source_resistance"
+    }
+    set source [spice_number $source]
+    foreach name {-cycles -first -period -count} {
+        if {![dict exists $options $name]} {
+            fail "the sine bench's post gives sfdr.tcl no $name"
+        }
+    }
+    set cycles [dict get $options -cycles]
+    set count [dict get $options -count]
+    set period [spice_number [dict get $options -period]]
+    set first [spice_number [dict get $options -first]]
+
+    # the model's bench clock: track first, hold from 100 ns, 200 ns a period, sine about 0.9 V
+    set checks [list \
+        "offset 0.9 V" [expr {abs($offset - 0.9) < 1e-9}] \
+        "no delay or damping" [expr {$delay == 0 && $damping == 0}] \
+        "a clock high first" [expr {[lindex $clock 0] eq "{vdd}" && [lindex $clock 1] eq "0"}] \
+        "the first hold at 100 ns" [expr {abs([spice_number [lindex $clock 2]] - 100e-9) < 1e-15}] \
+        "a 200 ns clock" [expr {abs([spice_number [lindex $clock 6]] - 200e-9) < 1e-15}] \
+        "a 200 ns read period" [expr {abs($period - 200e-9) < 1e-15}] \
+        "the tone at cycles over count" [expr {abs($frequency * $count * $period / $cycles - 1) < 1e-9}]]
+    set warm [expr {int($first / $period)}]
+    set before [format %.6g [expr {($warm + 1) * $period - $first}]]
+    lappend checks "its first read in a hold" [expr {$warm >= 1 && $before > 0 && $before < $period / 2}]
+    foreach {what held} $checks {
+        if {!$held} {
+            fail "the sine bench's record does not have $what, which the model's sine mode assumes"
+        }
+    }
+    return [list +samples=$count +cycles=$cycles +amplitude=$amplitude +phase=$phase +warmup=$warm \
+        +before=$before +source=$source]
+}
+
+# vin's own load in track: the whole load less the plates that the model reaches through S1 and S1r
+proc vin_track_load {levels farads plates} {
+    set load {}
+    foreach level $levels value $farads {
+        if {$value - $plates <= 0} {
+            fail [format "vin's track load at %.3f V is %.4g F, not above the %.4g F of the plates" $level $value $plates]
+        }
+        lappend load [expr {$value - $plates}]
+    }
+    return $load
 }
 
 proc run_tool {args} {
@@ -178,6 +297,11 @@ proc run_tool {args} {
     return $figures
 }
 
+# the procedures alone when sourced
+if {[info script] ne $::argv0} {
+    return
+}
+
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -189,6 +313,17 @@ foreach tool {ngspice verilator} {
     }
 }
 set form [probe_names $netlist]
+
+# the sine bench's record runs only where its row is judged, since it takes as long as the
+# rest of the bench
+set toml [slurp [file join $root signoff track_hold.toml]]
+set run_record 0
+set judged [row_corners $toml sine_agreement]
+if {$judged eq "*" || $corner in $judged} {
+    set run_record 1
+    set sfdr_options [post_options $toml sine sfdr.tcl]
+    set plusargs [sine_plusargs [slurp [file join $root benches sine.sp]] $sfdr_options]
+}
 cd $folder
 
 # block simulations
@@ -201,6 +336,8 @@ set steps [simulate charges_b [localise [slurp [file join $root benches model ch
 need $steps {dv_b,levels dv_b,volts dv_br,volts} charges_b
 set edges [simulate charges_p2 [localise [slurp [file join $root benches model charges_p2.sp]] $form]]
 need $edges {q_out_p2,levels q_out_p2,coulombs q_c_p2,coulombs hold_delays,seconds track_delays,seconds} charges_p2
+set load [simulate vin [localise [slurp [file join $root benches model vin.sp]] $form]]
+need $load {vin_track,levels vin_track,farads vin_hold,levels vin_hold,farads} vin
 
 # plate capacitances from the two decks: plate b is the core's inn load less cs in series
 # with the open plate a; the plates in hold take the closed switches' channels with them
@@ -215,10 +352,15 @@ foreach {name value} [list c_b $c_b c_a $c_a c_ar $c_ar] {
         fail "the plate capacitance $name comes out at $value F"
     }
 }
-set levels [dict get $sampler r_s1,levels]
-if {[llength $levels] != 33 || abs([lindex $levels 0] - 0.5) > 1e-9 || abs([lindex $levels end] - 1.3) > 1e-9} {
-    fail "the switch sweeps must run 0.5 to 1.3 V in 33 points, got '$levels'"
+foreach {levels source} [list [dict get $sampler r_s1,levels] "the switch sweeps" [dict get $load vin_track,levels] \
+        "vin's track sweep" [dict get $load vin_hold,levels] "vin's hold sweep"] {
+    if {[llength $levels] != 33 || abs([lindex $levels 0] - 0.5) > 1e-9 || abs([lindex $levels end] - 1.3) > 1e-9} {
+        fail "$source must run 0.5 to 1.3 V in 33 points, got '$levels'"
+    }
 }
+
+set c_vin_track [vin_track_load [dict get $load vin_track,levels] [dict get $load vin_track,farads] \
+    [expr {$cs + $c_a + $csr + $c_ar}]]
 
 # parameters, one a line
 set lines {}
@@ -247,6 +389,8 @@ parameter c_br $c_br "replica plate B to ground, sampler"
 foreach {switch note} {r_s1 S1 r_s1r S1r r_s3 S3 r_s3r S3r} {
     curve $switch [dict get $sampler $switch,ohms] "$note at 0.5 to 1.3 V, sampler"
 }
+curve c_vin_track $c_vin_track "vin's load in track at 0.5 to 1.3 V less Cs, C_A and the replica's, vin"
+curve c_vin_hold [dict get $load vin_hold,farads] "vin's load in hold at 0.5 to 1.3 V, vin"
 parameter r_s2 [dict get $sampler r_s2] "S2 at the track level, sampler"
 parameter r_s2r [dict get $sampler r_s2r] "S2r at the track level, sampler"
 set charges_b [lmap step [dict get $steps dv_b,volts] {expr {$step * ($c_b + $cs)}}]
@@ -279,11 +423,8 @@ set parameters [file join $folder model_parameters.svh]
 spit $parameters "[join $lines \n]\n"
 
 # the transistor step, the step bench's own deck
-set deck [slurp [file join $root benches step.sp]]
-regsub -all -line {^\.include \.\./(build|spice)/.*$\n} $deck {} deck
-regsub -line {^.*$} $deck "&\n.include header.spice\n.include cells.spice" deck
-simulate step [localise $deck $form]
-set settle_options [step_post_options]
+simulate step [localise_bench step $form]
+set settle_options [post_options $toml step settle.tcl]
 set transistor [run_tool tclsh [file join $root tools settle.tcl] -file [file join $folder step.txt] {*}$settle_options]
 
 # the model on the same step, then the near-Nyquist sine through the ADC's switch
@@ -306,9 +447,29 @@ set predicted [dict get $model settle_ns]
 if {$reference <= 0} {
     fail "the transistor step settles in $reference ns"
 }
+
+# the sine bench's record on the transistors and on the model
+if {$run_record} {
+    simulate sine [localise_bench sine $form]
+    set record [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder sine.txt] {*}$sfdr_options]
+    run_tool tclsh [file join $root tools model_run.tcl] -parameters $parameters -work $work -- \
+        +mode=sine {*}$plusargs +out=[file join $folder model_record.txt]
+    set record_model [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder model_record.txt] \
+        -column v(held) -cycles [dict get $sfdr_options -cycles]]
+    need $record sfdr_db "sfdr.tcl on the transistor sine"
+    need $record_model sfdr_db "sfdr.tcl on the model's sine record"
+}
+
 puts [format "transistor_settle_ns = %.3f" $reference]
 puts [format "settle_ns = %.3f" $predicted]
 puts [format "settle_error_pct = %.3f" [expr {100.0 * abs($predicted - $reference) / $reference}]]
 puts [format "overshoot_pct = %.5f" [dict get $model overshoot_pct]]
 puts [format "sfdr_db = %.2f" [dict get $spectrum sfdr_db]]
 puts [format "spur_dbc = %.2f" [dict get $spectrum spur_dbc]]
+if {$run_record} {
+    set measured [dict get $record sfdr_db]
+    set modelled [dict get $record_model sfdr_db]
+    puts [format "transistor_sine_sfdr_db = %.2f" $measured]
+    puts [format "sine_sfdr_db = %.2f" $modelled]
+    puts [format "sine_agreement_db = %.2f" [expr {abs($modelled - $measured)}]]
+}
