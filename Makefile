@@ -29,7 +29,7 @@ CROSSING_FIGURES := \
 comma := ,
 space := $(subst x, ,x)
 
-.PHONY: netlists layout sim test crossings model plots clean
+.PHONY: netlists layout sim test crossings model sfdr plots clean
 
 netlists: $(NETLISTS) build/netlist/amp_core.spice
 
@@ -72,6 +72,37 @@ model: netlists layout
 	@cat build/model/sim.log
 	tclsh tools/model_records.tcl -runs build/model/runs/spec/model -corners '$(MODEL_CORNERS)' \
 	  -out build/model/records.txt
+
+# outside CI: the sine bench at tt through three sources and at the slow corners through 1 kOhm,
+# then vin's load at the four corners, two simulations at a time
+SFDR_SOURCES := 1000 300 100
+SFDR_TYPICAL := $(SFDR_SOURCES:%=tt_source_resistance_%.0)
+SFDR_SLOW := ss_cold ss_hot
+SFDR_FIGURES := sine.sfdr_db sine.spur_dbc sine.spur_bin sine.fundamental_v
+VIN_LOAD_CORNERS := tt ss_cold ss_hot ff_hot
+VIN_LOAD_FIGURES := $(foreach state,track hold,\
+  $(foreach level,0v5 0v6 0v7 0v8 0v9 1v0 1v1 1v2 1v3,vin_load.$(state)_at_$(level)_pf))
+sfdr: netlists layout
+	@rm -rf build/sfdr; mkdir -p build/sfdr
+	@start=$$(date +%s); status=0; \
+	signoff sim signoff/track_hold.toml sine --corner tt --at source_resistance=$(subst $(space),$(comma),$(SFDR_SOURCES)) \
+	  -j 2 --out build/sfdr/typical >build/sfdr/typical.log 2>&1 || status=1; \
+	signoff sim signoff/track_hold.toml sine --corner $(subst $(space),$(comma),$(SFDR_SLOW)) \
+	  -j 2 --out build/sfdr/slow >build/sfdr/slow.log 2>&1 || status=1; \
+	signoff sim signoff/track_hold.toml vin_load --corner $(subst $(space),$(comma),$(VIN_LOAD_CORNERS)) \
+	  -j 2 --out build/sfdr/vin_load >build/sfdr/vin_load.log 2>&1 || status=1; \
+	tclsh tools/crossings_table.tcl -runs build/sfdr/typical/spec -corners '$(SFDR_TYPICAL)' \
+	  -figures '$(SFDR_FIGURES)' -out build/sfdr/typical.txt || status=1; \
+	tclsh tools/crossings_table.tcl -runs build/sfdr/slow/spec -corners '$(SFDR_SLOW)' \
+	  -figures '$(SFDR_FIGURES)' -out build/sfdr/slow.txt || status=1; \
+	tclsh tools/crossings_table.tcl -runs build/sfdr/vin_load/spec -corners '$(VIN_LOAD_CORNERS)' \
+	  -figures '$(VIN_LOAD_FIGURES)' -out build/sfdr/vin_load.txt || status=1; \
+	{ echo "sine at tt against the source resistance"; cat build/sfdr/typical.txt; \
+	  echo "sine through 1 kOhm at the slow corners"; cat build/sfdr/slow.txt; \
+	  echo "vin's load (pF) against vin"; cat build/sfdr/vin_load.txt; \
+	  echo "exit status $$status, $$(( $$(date +%s) - start )) s with two simulations at a time"; \
+	} >build/sfdr/results.txt 2>&1; \
+	cat build/sfdr/results.txt; [ $$status -eq 0 ]
 
 # the datasheet's plots from the last sign-off run, which make sim makes
 plots: layout doc/amp_core_layout.png
