@@ -59,7 +59,8 @@ vref, before clk falls.
 
 vin's load comes from the vin_load bench, a 1 MHz AC run at nine levels of vin, run as
 ``signoff sim signoff/track_hold.toml vin_load`` at the four corners with amp_core extracted. The
-bench has no row, so the whole sign-off run does not include it.
+bench has no row, so the whole sign-off run does not include it. Input through the source gives
+the load against vin and the SFDR against the source resistance.
 
 Operating conditions
 --------------------
@@ -207,13 +208,27 @@ because ngspice has no periodic noise analysis (see Noise below).
      - 2.2
      - 1.1
      - model and extracted core
-   * - SFDR at 2.490 MHz, 0.8 V peak to peak, dB (stretch)
+   * - SFDR at 2.490 MHz, 0.8 V peak to peak, through 1 kOhm, dB (stretch)
      - at least 66
-     - 84.0
-     - 68.3
-     - 77.3
-     - 91.9
+     - 40.5
+     - 36.8
+     - 41.3
+     - 47.7
      - model
+   * - SFDR at 2.42 MHz, 0.8 V peak to peak, through 1 kOhm, dB (stretch)
+     - at least 66
+     - 40.7
+     -
+     -
+     -
+     - extracted core
+   * - model's SFDR against the transistors', dB
+     - at most 3
+     - 0.04
+     -
+     -
+     -
+     - model and extracted core
    * - input-referred offset, sigma of 30 seeds, mV (stretch)
      - at most 2
      - 0.077
@@ -222,9 +237,107 @@ because ngspice has no periodic noise analysis (see Noise below).
      -
      - extracted core
 
+The model's figures and the two SFDR rows at 2.42 MHz come from ``signoff sim
+signoff/track_hold.toml model`` at each corner and from ``make sfdr``, on this revision, not yet
+from a whole run. Both SFDR rows are stretch rows and gate nothing; through 1 kOhm the input's
+own load sets them (see Input through the source).
+
 The first-stage gain A1, a row of the design review, is 43.6, 52.2, 40.3 and 32.8 dB against
 46 dB. The open rows, ground rejection, noise and A1, are listed with their attempts in the
 design failures. doc/model.rst gives the model's equations, its parameters and its long records.
+
+Input through the source
+------------------------
+
+In track vin carries Cs, the replica's plates and the channels and junctions of S1 and S1r. The
+PMOS channels turn off toward 0.5 V, so this load rises with vin, and a source resistance turns
+its charge into distortion of vin before the sample is taken. The spur is the second harmonic
+at every source and corner below. The figures are from one run of ``make sfdr`` at 082d193
+(build/sfdr/results.txt), whole circuit with amp_core extracted: the sine bench, a coherent
+2.42 MHz sine of 0.5 to 1.3 V (31 cycles in 64 samples), each held sample read 5 ns before the
+end of its hold, and the vin_load bench, a 1 MHz AC run with vin driven stiffly.
+
+SFDR against the source resistance, dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ss_cold
+     - ss_hot
+   * - 1 kOhm
+     - 40.7
+     - 37.0
+     - 41.4
+   * - 300 Ohm
+     - 50.8
+     -
+     -
+   * - 100 Ohm
+     - 59.7
+     -
+     -
+
+vin's load in track against vin, pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin, V
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0.5
+     - 3.45
+     - 3.59
+     - 3.93
+     - 4.06
+   * - 0.6
+     - 3.87
+     - 3.61
+     - 4.41
+     - 4.70
+   * - 0.7
+     - 4.64
+     - 3.72
+     - 5.10
+     - 5.11
+   * - 0.8
+     - 5.30
+     - 4.21
+     - 5.64
+     - 5.32
+   * - 0.9
+     - 5.61
+     - 5.18
+     - 5.94
+     - 5.42
+   * - 1.0
+     - 5.74
+     - 5.79
+     - 6.07
+     - 5.48
+   * - 1.1
+     - 5.79
+     - 5.98
+     - 6.14
+     - 5.52
+   * - 1.2
+     - 5.82
+     - 6.07
+     - 6.19
+     - 5.55
+   * - 1.3
+     - 5.84
+     - 6.13
+     - 6.23
+     - 5.58
+
+In hold vin carries 0.45 to 0.55 pF, the open switches' junctions and overlaps, rising slowly
+with vin. At tt the SFDR rises about 19 dB for each decade less of source resistance, and at
+100 Ohm it is still 6 dB short of the stretch figure of 66 dB.
 
 Noise
 -----
@@ -291,7 +404,8 @@ the checkout in its title.
 .. figure:: plots/model_spectrum.png
 
    Spectrum of the model's held samples for a 0.4 V sine about 0.9 V at 2.490 MHz (255 cycles in
-   512 samples), with the ADC's switch acting, at tt.
+   512 samples), with the ADC's switch acting, at tt, from the last whole run, in which the model
+   did not yet carry vin's load (84.0 dB).
 
 .. figure:: amp_core_layout.png
 

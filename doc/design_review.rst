@@ -183,8 +183,8 @@ The landed IP, with amp_core drawn, the model and the datasheet in place, was re
    * - R25
      - tt, a 2.34 MHz sine through the 1 kOhm source: 38.2 dB SFDR on the transistors against 83.8 dB on the model, which puts no capacitance on vin. vin carries Cs, the replica and the channels of S1 and S1r, not the 2 pF of the port table.
      - misleads the datasheet, risks the SFDR row
-     - vin's load stated over its range. The transistor record through the source, the model's vin node and the sizing of S1 for the source are the next step of the plan, not built on this revision.
-     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold over the range and the four corners, in the README and the datasheet. Open.
+     - vin's load stated over its range. The model's vin node carries vin's load in track and in hold from a block simulation, and the model bench runs the sine bench's record on the transistors at tt beside the model (own row sine_agreement). The sizing of S1 for the source is not on this revision.
+     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold over the range and the four corners, in the README and the datasheet. model.sine_agreement_db 0.04 dB at tt (the model 40.73 dB against 40.69 dB, ``signoff sim signoff/track_hold.toml model --corner tt``), met. sine.sfdr_db at tt and against the source resistance in the datasheet (``make sfdr``). Open for the sizing of S1.
    * - R26
      - tt, 85 C: the only trial under 200 uV needed Rd at about 0.25 kOhm, which makes the amplifier the Miller amplifier with a nulling resistor that the specification rejects.
      - blocks noise with the technique kept
@@ -239,4 +239,4 @@ The plan's section on changes after the drawn core was read once more for faults
      - Replacing the met row s1_change by a row on (R_source + R_on) C would let S1 shrink fourfold, and a model that sees vin's load cannot keep model.sfdr_db at 84 dB.
      - would ease a gate
      - s1_change stays gated beside any new row; the model's SFDR through the source may print below the stretch figure.
-     - switches.s1_change_ohm 4.3 to 61.8 Ohm, still gated. The new row and the model's vin node belong to the input work of R25, not built on this revision.
+     - switches.s1_change_ohm 4.3 to 61.8 Ohm, still gated. With the model's vin node, model.sfdr_db through 1 kOhm prints 40.5, 36.8, 41.3 and 47.7 dB (tt, ss_cold, ss_hot, ff_hot, ``signoff sim signoff/track_hold.toml model``), a stretch row that gates nothing. The row on (R_source + R_on) C is not on this revision.

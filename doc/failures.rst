@@ -128,6 +128,9 @@ vin's load bench
 Model bench with the halved replica
    The first whole run after the comp stage went to N = 1 failed the model bench at ff_hot, because its sampler deck still required the replica Cs to lie between 1 and 4 pF and the five units give 0.97 pF with the capacitors low. The range is now that of Cs, 0.5 to 2 pF.
 
+Lag tests of vin's load
+   The first tests of the model's vin node held each sample of a slow sine to the source times the added load times the signal's slope, and missed it through 2 kOhm with 10 pF by up to 1.6 mV. Plate A, still at the last held value, pulls vin at the start of track, and with about 27 ns of time constant that step had not died out by p1a; the lag's second-order part, along the signal itself, added to it. The tests now take loads whose step dies out by p1a (5 pF through 1 kOhm, 2.5 pF through 2 kOhm) and compare the part of the difference along the slope over a whole cycle, 5 ns in both.
+
 Netlists with overlapping labels
    A lab_pin placed on the same point as another pin joins both nets, and xschem then exits with status 10 while still writing a netlist. The Makefile stops on that status. It happened once while the leaves were resized (an output unit placed on a tail unit), and the netlist had joined out and tail.
 
@@ -270,3 +273,6 @@ Model settling at ff_hot
 
 Model settling at ss_cold with N = 1
    With the comp stage at one copy, Cl on vout and the new bias, ``signoff run signoff/track_hold.toml`` gives model.settle_error_pct of 0.25, 9.6, 2.2 and 1.1% (tt, ss_cold, ss_hot, ff_hot). At ss_cold the model enters the 0.1% band 3.9 ns early (36.3 against 40.1 ns). The transistors' vout first dips by about 33 mV for 2 ns after p2 rises, when the replica's charge lifts c and n1 and M6 pulls vout down, and only then slews, at the same 36 V/us as the model. The model's vout does not dip, so its slew starts about 3 ns earlier. The row is met with 0.4% to spare; the dip is not modelled on this revision.
+
+Model SFDR without vin's load
+   The model put no capacitance on vin and gave 84.0 dB SFDR at tt for a near-Nyquist sine, where the transistors' held samples of the sine bench, through the same 1 kOhm source, give 40.7 dB with the second harmonic as the spur. The channels of S1 and S1r turn off toward 0.5 V, so vin's load in track rises with vin, and through the source that charge bends vin before it is sampled. The model's vin node now carries the measured load in track and in hold, and on the sine bench's own record it gives 40.73 dB against the transistors' 40.69 dB (``signoff sim signoff/track_hold.toml model --corner tt``). The circuit itself stays far below the stretch figure through 1 kOhm; the datasheet gives its SFDR against the source resistance.

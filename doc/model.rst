@@ -29,10 +29,22 @@ The model keeps the circuit's nodes as states and integrates them by forward Eul
      - C_comp dc/dt = i6c(dn1) - G2c (c - 0.9 V - V_COMP) + i_cc + (vout - c) / Rd + the S2r and S3r currents
    * - plates A and B, A' and B'
      - the plate capacitance matrix of each sampler times the plates' rates equals the switch currents
+   * - vin
+     - C_vin(vin) dvin/dt = (signal - vin) / R_source + (A - vin) / R_S1 + (A' - vin) / R_S1r, the
+       switch terms in track only
 
 C on vout is its own capacitance plus the ADC's capacitor while that is joined. G2 varies
 linearly between its values at 0.9 V and 1.3 V. V_COMP puts c at the measured offset from vout
-with Rd in place. vin is the node behind the bench's 1 kOhm source, shared by S1 and S1r.
+with Rd in place.
+
+vin is the node behind the source, 1 kOhm as in the benches unless the bench's +source gives
+another. C_vin is a curve against vin, one for track and one for hold. In track it is the
+channels and junctions of S1 and S1r, which the model would otherwise miss: the PMOS channels
+turn off toward 0.5 V, so C_vin rises with vin, and through the source that charge distorts vin
+before it is sampled. Cs and the plates behind S1 and S1r are left out of the track curve, since
+the plate equations already carry them. In hold C_vin is the open switches' junctions and
+overlaps. The model solves vin by backward Euler, because S1's tens of ohms against C_vin make a
+time constant of a few picoseconds, too stiff for forward Euler on the 2 ps step.
 
 The curves i1(vid), i6(dn1) and i6c(dn1) are measured with n1, c and vout held, so they carry
 the slew limits (the tail into Cc, M7 into the load, M7c into c) and the square-law rise of M6 and
@@ -77,6 +89,11 @@ simulation it came from. The decks are in benches/model/.
      - q_out_p2_0 to q_out_p2_2, q_c_p2_0 to q_c_p2_2, the phase delays
      - the whole circuit with vin, vout and c at one level, so no charge is shared: the charge
        drawn from vout and c over 20 ns after p2 rises, and each phase edge after clk
+   * - vin.sp
+     - the curves c_vin_track and c_vin_hold
+     - the sampler and an unbiased amp_core with its replica, the phases held in track and then
+       in hold, plate B, vout and c held at the track level: the capacitance at vin at 1 MHz
+       over 0.5 to 1.3 V in 33 points, the track curve less Cs, C_A, Cs' and C_A'
 
 The plate capacitances in hold take the closed switch's channel with them: plate A's is vout's
 capacitance with S3 closed, less vout's own and less Cs in series with plate B.
@@ -88,8 +105,13 @@ The model bench is the command tools/model_bench.tcl, run by signoff at each cor
 extracted amp_core and the schematics of the other blocks. After the block simulations it runs
 the step bench's own deck (benches/step.sp) on the transistors, runs the model on the same
 stimulus, and measures both with tools/settle.tcl and the step bench's options. It then runs the
-model on a coherent sine of 0.4 V about 0.9 V at 255 cycles in 512 samples (2.490 MHz) with the
-ADC's switch acting, and measures the held samples with tools/sfdr.tcl.
+model on a coherent sine of 0.4 V about 0.9 V at 255 cycles in 512 samples (2.490 MHz) through
+1 kOhm with the ADC's switch acting, and measures the held samples with tools/sfdr.tcl.
+
+At the corners where the row sine_agreement is judged (tt) the bench also runs the sine bench's
+own deck (benches/sine.sp) on the transistors, and the model on the same record: the tone,
+phase, source resistance and clock come from the deck, and the read instant (5 ns before track),
+the warm-up and the count from the sine bench's post, which also measures both.
 
 .. list-table::
    :header-rows: 1
@@ -104,15 +126,21 @@ ADC's switch acting, and measures the held samples with tools/sfdr.tcl.
      - the two settling times apart, as a share of the transistors'; row model_settling, at most 10%
    * - model.sfdr_db
      - SFDR of the held samples; stretch row sfdr, at least 66 dB
+   * - model.transistor_sine_sfdr_db
+     - SFDR of the sine bench's record on the transistors, tt only
+   * - model.sine_sfdr_db
+     - SFDR of the model on that record, tt only
+   * - model.sine_agreement_db
+     - the two apart; row sine_agreement, at most 3 dB
 
-Any failed simulation, measure or build makes the bench exit non-zero. One corner takes about
-90 s, of which the transistor step is about a minute.
+Any failed simulation, measure or build makes the bench exit non-zero. One corner takes two to
+three minutes, and tt about two more for the sine bench's record.
 
 Results
 -------
 
-From the whole run of ``signoff run signoff/track_hold.toml`` (``make sim``, and CI) on this
-revision, with amp_core extracted:
+From ``signoff sim signoff/track_hold.toml model`` at each corner on this revision, with amp_core
+extracted (the settling figures are those of the last whole run to three digits):
 
 .. list-table::
    :header-rows: 1
@@ -141,12 +169,37 @@ revision, with amp_core extracted:
      - 9.6
      - 2.2
      - 1.1
-   * - SFDR of the model at 2.490 MHz, dB
+   * - SFDR of the model at 2.490 MHz through 1 kOhm, dB
      - at least 66 (stretch)
-     - 84.0
-     - 68.3
-     - 77.3
-     - 91.9
+     - 40.49
+     - 36.82
+     - 41.25
+     - 47.72
+   * - SFDR of the sine bench's record, transistors, dB
+     -
+     - 40.69
+     -
+     -
+     -
+   * - SFDR of the model on that record, dB
+     -
+     - 40.73
+     -
+     -
+     -
+   * - the two apart, dB
+     - at most 3 (sine_agreement)
+     - 0.04
+     -
+     -
+     -
+
+The model's SFDR through the source is set by vin's load, not by the amplifier: with no load on
+vin it gave 84.0, 68.3, 77.3 and 91.9 dB. It prints below the stretch figure and gates nothing.
+On the sine bench's record the model's held samples lie within 0.65 mV of the transistors', and
+the second harmonic, the spur in both, agrees within 0.01 mV and 0.5 degrees. On the same record
+through 300 and 100 Ohm, run with the parameters of that tt run and +source, the model gives
+50.95 and 60.13 dB against the transistors' 50.81 and 59.72 dB from ``make sfdr``.
 
 The model settles within 1 ns of the transistors at tt, ss_hot and ff_hot, and 3.9 ns early at
 ss_cold, where the transistors' vout first dips as the replica's charge lifts c and n1 at p2 (see

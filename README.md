@@ -67,9 +67,11 @@ Every figure below comes from the whole run of `signoff run signoff/track_hold.t
 | function from enable | sequence.held_error_mv | at most 4 mV | 2.11 | | | | met |
 | offset (stretch) | offset.offset_mv, sigma of 30 seeds | at most 2 mV | 0.077 | | | | met |
 | model settling | model.settle_error_pct | at most 10% | 0.25 | 9.6 | 2.2 | 1.1 | met |
-| SFDR (stretch) | model.sfdr_db | at least 66 dB | 84.0 | 68.3 | 77.3 | 91.9 | met |
+| SFDR (stretch) | model.sfdr_db | at least 66 dB | 40.5 | 36.8 | 41.3 | 47.7 | missed, gates nothing |
 
-The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (51.6, 36.3, 46.0 and 49.8 ns against 51.7, 40.1, 45.0 and 49.3 ns) and a 0.4 V sine at 2.490 MHz through the ADC's switch. [doc/model.rst](doc/model.rst) describes the model and its long records, and [doc/datasheet.rst](doc/datasheet.rst) is the datasheet.
+The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (51.6, 36.3, 46.0 and 49.8 ns against 51.7, 40.1, 45.0 and 49.3 ns) and a 0.4 V sine at 2.490 MHz through the 1 kOhm source and the ADC's switch.
+
+The model's vin node now carries vin's own load from a block simulation, so model.sfdr_db through the benches' 1 kOhm source prints below the stretch figure of 66 dB at every corner, where it gave 84.0, 68.3, 77.3 and 91.9 dB while vin had no load. The row is a stretch row and gates nothing, as the design review (R33) accepts; what limits it is the input's nonlinear charge through the source, not the amplifier, and the datasheet gives SFDR against the source resistance. The two model rows are from `signoff sim signoff/track_hold.toml model` at each corner on this revision, not yet from a whole run; model settling printed 0.25, 9.62, 2.24 and 1.08%, as in the last whole run. [doc/model.rst](doc/model.rst) describes the model and its long records, and [doc/datasheet.rst](doc/datasheet.rst) is the datasheet.
 
 The noise figure keeps the form in which the charge frozen on plate B when p1a falls, v(A) - v(B)/beta, is taken from .noise in track, because the older form (sampled kT/(beta Cs) added to the track noise at vout) counts S2's noise twice. The noise bench prints both: at tt the kept form gives 193.5 uV and the older one 212.6 uV. The datasheet's noise section gives the derivation.
 
@@ -99,10 +101,14 @@ The project's own rows, from the design review:
 | function, ADC's switch on vout | sample_adc.held_error_mv | at most 4 mV | 1.94 | 1.27 | 0.70 | 2.45 | met |
 | function from enable, ss_cold | sequence.held_error_mv | at most 4 mV | | 1.56 | | | met |
 | model's settling | model.settle_ns | at most 80 ns | 51.6 | 36.3 | 46.0 | 49.8 | met |
+| sine SFDR on the transistors (stretch) | sine.sfdr_db | at least 66 dB | 40.69 | | | | missed, gates nothing |
+| model's SFDR against the transistors | model.sine_agreement_db | at most 3 dB | 0.04 | | | | met |
 | p1a lead | phases.lead_min_ns | 0.3 to 2 ns | 1.01 | 1.23 | 1.58 | 0.85 | met |
 | non-overlap, p1 to p2 | phases.nonoverlap_fall_min_ns | 0.5 to 3 ns | 1.09 | 1.57 | 1.62 | 0.89 | met |
 | non-overlap, p2 to p1 | phases.nonoverlap_rise_min_ns | at least 0.5 ns | 1.06 | 1.48 | 1.61 | 0.87 | met |
 | clk fall to p2 | phases.delay_max_ns | at most 5 ns | 2.72 | 3.73 | 4.10 | 2.22 | met |
+
+The two sine rows run at tt alone and are not yet from a whole run: sine.sfdr_db is from `make sfdr` and model.sine_agreement_db from `signoff sim signoff/track_hold.toml model --corner tt`, both on this revision. On that record the model's held samples lie within 0.65 mV of the transistors' and its second harmonic within 0.5 degrees of theirs.
 
 The saturation row takes the core's devices (M1, M2, M1c, M3, M4, M3c, M4c, M5, M6, M6c, M7, M7c) by replicas of one unit each on copies of their node voltages, since the extracted core's devices cannot be read by name, and the bias devices by name, in hold with vout at 0.5 and at 1.3 V and for M5 also at the start of track. The device with the least margin is in parentheses. loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by name. The mismatch rows are drawn at tt and both slow corners, as the specification sets them.
 
@@ -136,7 +142,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone of 20f8ebf with an empty HOME on 8 cores, .ci/run took 7 min 27 s in all, of which the benches of signoff/track_hold.toml took 276 s and its planted faults 130 s. .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make sfdr` runs the sine bench at tt through 1 kOhm, 300 and 100 Ohm and at ss_cold and ss_hot through 1 kOhm, and the vin_load bench at the four corners, outside CI, and writes their table to build/sfdr/results.txt (about 9 minutes with two simulations at a time; see the datasheet, input through the source). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone of 20f8ebf with an empty HOME on 8 cores, .ci/run took 7 min 27 s in all, of which the benches of signoff/track_hold.toml took 276 s and its planted faults 130 s. .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
