@@ -213,10 +213,10 @@ Long records
 `make model` runs the model bench at the four corners, then tools/model_records.tcl: the SFDR over
 input frequency up to 2.490 MHz and over amplitude at 2.490 MHz, and the held error over the
 input range in 10 mV steps, each level after the far end of the range so that every sample is a
-full step. All runs use 512 samples and the ADC's switch.
+full step. All runs use 512 samples, the 1 kOhm source and the ADC's switch.
 
-The figures below are from one run of ``make model`` on this revision (build/model/records.txt),
-in which no case failed.
+The figures below are from tools/model_records.tcl run on the parameters of the four model bench
+runs of the results above, the second half of ``make model``, on this revision. No case failed.
 
 SFDR in dB over input frequency, 0.4 V about 0.9 V:
 
@@ -231,33 +231,33 @@ SFDR in dB over input frequency, 0.4 V about 0.9 V:
      - 1.963 MHz
      - 2.490 MHz
    * - tt
-     - 101.65
-     - 103.91
-     - 94.45
-     - 88.33
-     - 85.35
-     - 84.03
+     - 74.58
+     - 54.41
+     - 48.46
+     - 44.97
+     - 42.51
+     - 40.49
    * - ss_cold
-     - 92.26
-     - 81.83
-     - 76.55
-     - 73.05
-     - 70.32
-     - 68.34
+     - 70.96
+     - 50.81
+     - 44.83
+     - 41.31
+     - 38.84
+     - 36.82
    * - ss_hot
-     - 83.00
-     - 83.80
-     - 86.23
-     - 82.96
-     - 78.95
-     - 77.29
+     - 74.83
+     - 55.42
+     - 49.33
+     - 45.71
+     - 43.23
+     - 41.25
    * - ff_hot
-     - 113.36
-     - 108.32
-     - 101.44
-     - 96.77
-     - 93.88
-     - 91.90
+     - 81.76
+     - 61.59
+     - 55.66
+     - 52.19
+     - 49.73
+     - 47.72
 
 SFDR in dB over amplitude at 2.490 MHz:
 
@@ -271,29 +271,29 @@ SFDR in dB over amplitude at 2.490 MHz:
      - 0.3 V
      - 0.4 V
    * - tt
-     - 96.16
-     - 90.24
-     - 85.22
-     - 83.93
-     - 84.03
+     - 62.23
+     - 55.77
+     - 48.33
+     - 43.50
+     - 40.49
    * - ss_cold
-     - 73.75
-     - 70.04
-     - 71.70
-     - 68.86
-     - 68.34
+     - 49.77
+     - 44.11
+     - 39.43
+     - 37.65
+     - 36.82
    * - ss_hot
-     - 97.70
-     - 91.64
-     - 82.70
-     - 79.13
-     - 77.29
+     - 62.46
+     - 56.10
+     - 48.97
+     - 44.34
+     - 41.25
    * - ff_hot
-     - 112.02
-     - 105.86
-     - 99.29
-     - 94.99
-     - 91.90
+     - 70.73
+     - 64.45
+     - 57.40
+     - 52.20
+     - 47.72
 
 Held error, held value less vin, over the input range:
 
@@ -304,21 +304,23 @@ Held error, held value less vin, over the input range:
      - largest held error (mV)
      - at vin (V)
    * - tt
-     - 1.675
+     - 1.673
      - 0.500
    * - ss_cold
-     - 1.139
+     - 1.140
      - 0.900
    * - ss_hot
-     - 1.207
+     - 1.210
      - 0.900
    * - ff_hot
      - 2.385
      - 0.500
 
-ss_cold has the least SFDR, from S1's resistance changing most over the range there (62 Ohm, the
-switches bench), and it falls with input frequency as that error scales with the slope of vin.
-The held error stays within the function row's 4 mV at every level.
+Through the source the SFDR falls by about 6 dB for each doubling of frequency and by 6 to 8 dB
+for each doubling of amplitude, as vin's lag is the source times its nonlinear load times the
+slope of vin. ss_cold has the least, where vin's load rises most steeply (3.7 to 5.8 pF between
+0.7 and 1.0 V), and ff_hot the most. The held error stays within the function row's 4 mV at
+every level, since vin settles through the source long before p1a.
 
 Failures
 --------
