@@ -10,7 +10,7 @@ the same run.
 Equations
 ---------
 
-The model keeps the circuit's nodes as states and integrates them by forward Euler.
+The model keeps the circuit's nodes as states and integrates them by forward Euler, all but vin.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,8 @@ channels and junctions of S1 and S1r, which the model would otherwise miss: the 
 turn off toward 0.5 V, so C_vin rises with vin, and through the source that charge distorts vin
 before it is sampled. Cs and the plates behind S1 and S1r are left out of the track curve, since
 the plate equations already carry them. In hold C_vin is the open switches' junctions and
-overlaps. The model solves vin by backward Euler, because S1's tens of ohms against C_vin make a
-time constant of a few picoseconds, too stiff for forward Euler on the 2 ps step.
+overlaps. The model solves vin by backward Euler, because S1's 12 to 75 Ohm against C_vin, from 0.2 pF,
+make time constants of a few picoseconds, too stiff for forward Euler on the 2 ps step.
 
 The curves i1(vid), i6(dn1) and i6c(dn1) are measured with n1, c and vout held, so they carry
 the slew limits (the tail into Cc, M7 into the load, M7c into c) and the square-law rise of M6 and
