@@ -183,8 +183,8 @@ The landed IP, with amp_core drawn, the model and the datasheet in place, was re
    * - R25
      - tt, a 2.34 MHz sine through the 1 kOhm source: 38.2 dB SFDR on the transistors against 83.8 dB on the model, which puts no capacitance on vin. vin carries Cs, the replica and the channels of S1 and S1r, not the 2 pF of the port table.
      - misleads the datasheet, risks the SFDR row
-     - vin's load stated over its range. The model's vin node carries vin's load in track and in hold from a block simulation, and the model bench runs the sine bench's record on the transistors at tt beside the model (own row sine_agreement). The sizing of S1 for the source is not on this revision.
-     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold over the range and the four corners, in the README and the datasheet. model.sine_agreement_db 0.04 dB at tt (the model 40.73 dB against 40.69 dB, ``signoff sim signoff/track_hold.toml model --corner tt``), met. sine.sfdr_db at tt and against the source resistance in the datasheet (``make sfdr``). Open for the sizing of S1.
+     - vin's load stated over its range. The model's vin node carries vin's load in track and in hold from a block simulation, and the bench model_sine runs the sine bench's record on the transistors at tt beside the model (own row sine_agreement). The sizing of S1 for the source is not on this revision.
+     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold over the range and the four corners, in the README and the datasheet. model_sine.sine_agreement_db 0.04 dB at tt (the model 40.73 dB against 40.69 dB, ``signoff sim signoff/track_hold.toml model_sine --corner tt``), met. sine.sfdr_db at tt and against the source resistance in the datasheet (``make sfdr``). Open for the sizing of S1.
    * - R26
      - tt, 85 C: the only trial under 200 uV needed Rd at about 0.25 kOhm, which makes the amplifier the Miller amplifier with a nulling resistor that the specification rejects.
      - blocks noise with the technique kept

@@ -275,4 +275,7 @@ Model settling at ss_cold with N = 1
    With the comp stage at one copy, Cl on vout and the new bias, ``signoff run signoff/track_hold.toml`` gives model.settle_error_pct of 0.25, 9.6, 2.2 and 1.1% (tt, ss_cold, ss_hot, ff_hot). At ss_cold the model enters the 0.1% band 3.9 ns early (36.3 against 40.1 ns). The transistors' vout first dips by about 33 mV for 2 ns after p2 rises, when the replica's charge lifts c and n1 and M6 pulls vout down, and only then slews, at the same 36 V/us as the model. The model's vout does not dip, so its slew starts about 3 ns earlier. The row is met with 0.4% to spare; the dip is not modelled on this revision.
 
 Model SFDR without vin's load
-   The model put no capacitance on vin and gave 84.0 dB SFDR at tt for a near-Nyquist sine, where the transistors' held samples of the sine bench, through the same 1 kOhm source, give 40.7 dB with the second harmonic as the spur. The channels of S1 and S1r turn off toward 0.5 V, so vin's load in track rises with vin, and through the source that charge bends vin before it is sampled. The model's vin node now carries the measured load in track and in hold, and on the sine bench's own record it gives 40.73 dB against the transistors' 40.69 dB (``signoff sim signoff/track_hold.toml model --corner tt``). The circuit itself stays far below the stretch figure through 1 kOhm; the datasheet gives its SFDR against the source resistance.
+   The model put no capacitance on vin and gave 84.0 dB SFDR at tt for a near-Nyquist sine, where the transistors' held samples of the sine bench, through the same 1 kOhm source, give 40.7 dB with the second harmonic as the spur. The channels of S1 and S1r turn off toward 0.5 V, so vin's load in track rises with vin, and through the source that charge bends vin before it is sampled. The model's vin node now carries the measured load in track and in hold, and on the sine bench's own record it gives 40.73 dB against the transistors' 40.69 dB (``signoff sim signoff/track_hold.toml model_sine --corner tt``). The circuit itself stays far below the stretch figure through 1 kOhm; the datasheet gives its SFDR against the source resistance.
+
+Sine record in the model bench
+   The sine bench's record first ran inside the model bench at tt. With the planted fault tail_ratio applied to a copy, ``signoff sim signoff/track_hold.toml model --corner tt`` stopped in sfdr.tcl, because the slowed transistors' held samples were no longer coherent (bin 30 at -29.9 dBc), and the bench exited before printing its settling figures. model_settling_time then had no figure rather than a failing one, so the fault would not have been caught. The record is now the bench model_sine, the same command with -record, and the model bench under the fault prints its figures again.

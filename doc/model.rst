@@ -108,10 +108,13 @@ stimulus, and measures both with tools/settle.tcl and the step bench's options. 
 model on a coherent sine of 0.4 V about 0.9 V at 255 cycles in 512 samples (2.490 MHz) through
 1 kOhm with the ADC's switch acting, and measures the held samples with tools/sfdr.tcl.
 
-At the corners where the row sine_agreement is judged (tt) the bench also runs the sine bench's
-own deck (benches/sine.sp) on the transistors, and the model on the same record: the tone,
-phase, source resistance and clock come from the deck, and the read instant (5 ns before track),
-the warm-up and the count from the sine bench's post, which also measures both.
+The bench model_sine is the same command with -record. After the same block simulations it runs
+the sine bench's own deck (benches/sine.sp) on the transistors in place of the step, and the
+model on the same record: the tone, phase, source resistance and clock come from the deck, and
+the read instant (5 ns before track), the warm-up and the count from the sine bench's post, which
+also measures both. It runs at tt alone, where its row sine_agreement is judged. It is a bench of
+its own so that a circuit which spoils the sine record, as the planted fault tail_ratio does,
+still leaves the model bench its settling figures.
 
 .. list-table::
    :header-rows: 1
@@ -126,21 +129,22 @@ the warm-up and the count from the sine bench's post, which also measures both.
      - the two settling times apart, as a share of the transistors'; row model_settling, at most 10%
    * - model.sfdr_db
      - SFDR of the held samples; stretch row sfdr, at least 66 dB
-   * - model.transistor_sine_sfdr_db
-     - SFDR of the sine bench's record on the transistors, tt only
-   * - model.sine_sfdr_db
-     - SFDR of the model on that record, tt only
-   * - model.sine_agreement_db
+   * - model_sine.transistor_sine_sfdr_db
+     - SFDR of the sine bench's record on the transistors
+   * - model_sine.sine_sfdr_db
+     - SFDR of the model on that record
+   * - model_sine.sine_agreement_db
      - the two apart; row sine_agreement, at most 3 dB
 
-Any failed simulation, measure or build makes the bench exit non-zero. One corner takes two to
-three minutes, and tt about two more for the sine bench's record.
+Any failed simulation, measure or build makes either bench exit non-zero. The model bench takes
+two to three minutes a corner, and model_sine about four.
 
 Results
 -------
 
-From ``signoff sim signoff/track_hold.toml model`` at each corner on this revision, with amp_core
-extracted (the settling figures are those of the last whole run to three digits):
+From ``signoff sim signoff/track_hold.toml model`` at each corner and ``signoff sim
+signoff/track_hold.toml model_sine --corner tt`` on this revision, with amp_core extracted (the
+settling figures are those of the last whole run to three digits):
 
 .. list-table::
    :header-rows: 1

@@ -53,6 +53,16 @@ test model_bench-1.3 {an amp_core with neither its leaves nor the extracted c fa
     failure [bench [run_folder $netlist]] {model: *neither comp_stage nor the extracted net xcomp_c}
 } -result ok
 
+test model_bench-1.4 {an argument other than -record} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set result [run model_bench.tcl -records]
+    array set ::env $saved
+    failure $result {model: unknown arguments '-records': the bench takes none, or -record}
+} -result ok
+
 # the bench's procedures in a tclsh of their own, since a failure exits
 proc procedures {body} {
     set driver [scratch "source [list [file join $::tools model_bench.tcl]]\n$body\n"]
@@ -81,27 +91,17 @@ proc within {values expected tolerance} {
 set sineCase [slurp [file join $here cases sine_record.sp]]
 set sineOptions {-column v(vout) -cycles 5 -first 595e-9 -period 200e-9 -count 64}
 
-# a configuration with a bench and a row of one name, the row's corners after another key
+# two benches whose posts run sfdr.tcl with unequal options, the sine bench second
 set configuration {
+[[bench]]
+name = "ramp"
+deck = "benches/ramp.sp"
+post = "tclsh tools/sfdr.tcl -file $SIGNOFF_DIR/ramp.txt -cycles 7 -count 32"
+
 [[bench]]
 name = "sine"
 deck = "benches/sine.sp"
 post = "tclsh tools/sfdr.tcl -file $SIGNOFF_DIR/sine.txt -column 'v(vout)' -cycles 31 -count 64"
-
-[[bench]]
-name = "sine_agreement"
-deck = "benches/other.sp"
-
-[[spec]]
-name = "sine_agreement"
-figure = "model.sine_agreement_db"
-max = 3
-corners = ["tt", "ss_hot"]
-
-[[spec]]
-name = "settling"
-figure = "model.settle_ns"
-max = 80
 }
 
 test model_bench-2.1 {SPICE numbers with their suffixes, milli apart from mega} -body {
@@ -123,20 +123,12 @@ test model_bench-2.4 {vin's track load below the plates the model already carrie
         {model: vin's track load at 0.500 V is 3.1e-12 F, not above the 3.2e-12 F of the plates}
 } -result ok
 
-test model_bench-2.5 {a row's corners, not those of a bench of the same name} -body {
-    set toml [list $configuration]
-    lindex [procedures "puts \[list \[row_corners $toml sine_agreement\] \[row_corners $toml settling\]\]"] 1
-} -result "{tt ss_hot} *\n"
+test model_bench-2.5 {a post's options less its -file, each bench its own} -body {
+    lindex [procedures "puts \[post_options [list $configuration] sine sfdr.tcl\]
+        puts \[post_options [list $configuration] ramp sfdr.tcl\]"] 1
+} -result "-column v(vout) -cycles 31 -count 64\n-cycles 7 -count 32\n"
 
-test model_bench-2.6 {a row that is not there} -body {
-    failure [procedures "row_corners [list $configuration] sfdr"] {model: the configuration has no row sfdr}
-} -result ok
-
-test model_bench-2.7 {a post's options less its -file} -body {
-    lindex [procedures "puts \[post_options [list $configuration] sine sfdr.tcl\]"] 1
-} -result "-column v(vout) -cycles 31 -count 64\n"
-
-test model_bench-2.8 {a bench whose post runs another tool} -body {
+test model_bench-2.6 {a bench whose post runs another tool} -body {
     failure [procedures "post_options [list $configuration] sine settle.tcl"] \
         {model: the configuration has no sine bench whose post runs tools/settle.tcl}
 } -result ok

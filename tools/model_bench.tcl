@@ -199,20 +199,6 @@ proc post_options {toml bench tool} {
     return [lreplace $options $index $index+1]
 }
 
-# the corners at which a row is judged, every corner if it names none
-proc row_corners {toml row} {
-    set start [string first "\[\[spec\]\]\nname = \"$row\"\n" $toml]
-    if {$start < 0} {
-        fail "the configuration has no row $row"
-    }
-    set end [string first "\n\[\[" $toml $start+1]
-    set block [string range $toml $start [expr {$end < 0 ? "end" : $end}]]
-    if {![regexp -line {^corners = \[([^\]]*)\]$} $block -> names]} {
-        return *
-    }
-    return [regexp -all -inline {[a-z0-9_]+} $names]
-}
-
 # a SPICE number with its scale suffix
 proc spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -302,6 +288,17 @@ if {[info script] ne $::argv0} {
     return
 }
 
+# with -record the bench runs the sine bench's record on the transistors and on the model in
+# place of the step and the model's own sine, as a bench of its own, so that a circuit which
+# spoils that record leaves the settling rows their figures
+if {$argv eq {}} {
+    set run_record 0
+} elseif {$argv eq {-record}} {
+    set run_record 1
+} else {
+    fail "unknown arguments '$argv': the bench takes none, or -record"
+}
+
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -314,13 +311,8 @@ foreach tool {ngspice verilator} {
 }
 set form [probe_names $netlist]
 
-# the sine bench's record runs only where its row is judged, since it takes as long as the
-# rest of the bench
 set toml [slurp [file join $root signoff track_hold.toml]]
-set run_record 0
-set judged [row_corners $toml sine_agreement]
-if {$judged eq "*" || $corner in $judged} {
-    set run_record 1
+if {$run_record} {
     set sfdr_options [post_options $toml sine sfdr.tcl]
     set plusargs [sine_plusargs [slurp [file join $root benches sine.sp]] $sfdr_options]
 }
@@ -422,13 +414,31 @@ foreach {name offset note} {t_p2_fall 0 "clk rise to p2 fall" t_p1_rise 1 "clk r
 set parameters [file join $folder model_parameters.svh]
 spit $parameters "[join $lines \n]\n"
 
+# the sine bench's record on the transistors and on the model
+set work [file join $folder model_build]
+if {$run_record} {
+    simulate sine [localise_bench sine $form]
+    set record [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder sine.txt] {*}$sfdr_options]
+    run_tool tclsh [file join $root tools model_run.tcl] -parameters $parameters -work $work -- \
+        +mode=sine {*}$plusargs +out=[file join $folder model_record.txt]
+    set record_model [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder model_record.txt] \
+        -column v(held) -cycles [dict get $sfdr_options -cycles]]
+    need $record sfdr_db "sfdr.tcl on the transistor sine"
+    need $record_model sfdr_db "sfdr.tcl on the model's sine record"
+    set measured [dict get $record sfdr_db]
+    set modelled [dict get $record_model sfdr_db]
+    puts [format "transistor_sine_sfdr_db = %.2f" $measured]
+    puts [format "sine_sfdr_db = %.2f" $modelled]
+    puts [format "sine_agreement_db = %.2f" [expr {abs($modelled - $measured)}]]
+    exit 0
+}
+
 # the transistor step, the step bench's own deck
 simulate step [localise_bench step $form]
 set settle_options [post_options $toml step settle.tcl]
 set transistor [run_tool tclsh [file join $root tools settle.tcl] -file [file join $folder step.txt] {*}$settle_options]
 
 # the model on the same step, then the near-Nyquist sine through the ADC's switch
-set work [file join $folder model_build]
 run_tool tclsh [file join $root tools model_run.tcl] -parameters $parameters -work $work -- \
     +mode=step +out=[file join $folder model_step.txt]
 set model [run_tool tclsh [file join $root tools settle.tcl] -file [file join $folder model_step.txt] {*}$settle_options]
@@ -448,28 +458,9 @@ if {$reference <= 0} {
     fail "the transistor step settles in $reference ns"
 }
 
-# the sine bench's record on the transistors and on the model
-if {$run_record} {
-    simulate sine [localise_bench sine $form]
-    set record [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder sine.txt] {*}$sfdr_options]
-    run_tool tclsh [file join $root tools model_run.tcl] -parameters $parameters -work $work -- \
-        +mode=sine {*}$plusargs +out=[file join $folder model_record.txt]
-    set record_model [run_tool tclsh [file join $root tools sfdr.tcl] -file [file join $folder model_record.txt] \
-        -column v(held) -cycles [dict get $sfdr_options -cycles]]
-    need $record sfdr_db "sfdr.tcl on the transistor sine"
-    need $record_model sfdr_db "sfdr.tcl on the model's sine record"
-}
-
 puts [format "transistor_settle_ns = %.3f" $reference]
 puts [format "settle_ns = %.3f" $predicted]
 puts [format "settle_error_pct = %.3f" [expr {100.0 * abs($predicted - $reference) / $reference}]]
 puts [format "overshoot_pct = %.5f" [dict get $model overshoot_pct]]
 puts [format "sfdr_db = %.2f" [dict get $spectrum sfdr_db]]
 puts [format "spur_dbc = %.2f" [dict get $spectrum spur_dbc]]
-if {$run_record} {
-    set measured [dict get $record sfdr_db]
-    set modelled [dict get $record_model sfdr_db]
-    puts [format "transistor_sine_sfdr_db = %.2f" $measured]
-    puts [format "sine_sfdr_db = %.2f" $modelled]
-    puts [format "sine_agreement_db = %.2f" [expr {abs($modelled - $measured)}]]
-}

@@ -102,13 +102,13 @@ The project's own rows, from the design review:
 | function from enable, ss_cold | sequence.held_error_mv | at most 4 mV | | 1.56 | | | met |
 | model's settling | model.settle_ns | at most 80 ns | 51.6 | 36.3 | 46.0 | 49.8 | met |
 | sine SFDR on the transistors (stretch) | sine.sfdr_db | at least 66 dB | 40.69 | | | | missed, gates nothing |
-| model's SFDR against the transistors | model.sine_agreement_db | at most 3 dB | 0.04 | | | | met |
+| model's SFDR against the transistors | model_sine.sine_agreement_db | at most 3 dB | 0.04 | | | | met |
 | p1a lead | phases.lead_min_ns | 0.3 to 2 ns | 1.01 | 1.23 | 1.58 | 0.85 | met |
 | non-overlap, p1 to p2 | phases.nonoverlap_fall_min_ns | 0.5 to 3 ns | 1.09 | 1.57 | 1.62 | 0.89 | met |
 | non-overlap, p2 to p1 | phases.nonoverlap_rise_min_ns | at least 0.5 ns | 1.06 | 1.48 | 1.61 | 0.87 | met |
 | clk fall to p2 | phases.delay_max_ns | at most 5 ns | 2.72 | 3.73 | 4.10 | 2.22 | met |
 
-The two sine rows run at tt alone and are not yet from a whole run: sine.sfdr_db is from `make sfdr` and model.sine_agreement_db from `signoff sim signoff/track_hold.toml model --corner tt`, both on this revision. On that record the model's held samples lie within 0.65 mV of the transistors' and its second harmonic within 0.5 degrees of theirs.
+The two sine rows run at tt alone and are not yet from a whole run: sine.sfdr_db is from `make sfdr` and model_sine.sine_agreement_db from `signoff sim signoff/track_hold.toml model_sine --corner tt`, both on this revision. On that record the model's held samples lie within 0.65 mV of the transistors' and its second harmonic within 0.5 degrees of theirs.
 
 The saturation row takes the core's devices (M1, M2, M1c, M3, M4, M3c, M4c, M5, M6, M6c, M7, M7c) by replicas of one unit each on copies of their node voltages, since the extracted core's devices cannot be read by name, and the bias devices by name, in hold with vout at 0.5 and at 1.3 V and for M5 also at the start of track. The device with the least margin is in parentheses. loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by name. The mismatch rows are drawn at tt and both slow corners, as the specification sets them.
 
