@@ -13,6 +13,8 @@ array set size {
     s2n      {nfet_01v8_lvt     2.2   0.15 1}
     s2p      {pfet_01v8_lvt     0.42  0.35 1}
     gatecap  {pfet_01v8_lvt     6     1    1}
+    diode    {pfet_01v8_lvt     0.42  1    1}
+    chain    {pfet_01v8         0.42  20   1}
     unitcap  {cap_mim_m3_1      10    10   1}
     rz       {res_high_po_5p73  5.73  6.8  1}
     rd       {res_high_po_1p41  1.41  9.2  1}
@@ -351,8 +353,8 @@ proc row {x0 y0 slots well {shield {}}} {
     return [list $x_end [expr {$y_tap + [um 1.6] + $margin}]]
 }
 
-# MIM array: active rows of Cc (C), the replica Cs (R) and Cl (L) inside a
-# ring of shorted dummies; each row's tops and bottoms run left to the
+# MIM array: active rows of Cc (C), the replica Cs (R), Cl (L) and the
+# well divider (V, Q) inside a ring of shorted dummies; each row's tops and bottoms run left to the
 # channel on metal5, except Cl's bottoms, which end on the ring's vss
 proc capacitors {x0 y0 rows columns} {
     global cell
@@ -411,7 +413,7 @@ proc capacitors {x0 y0 rows columns} {
     set last_plate [expr {$ox + $columns * $pitch_x + $plate_x}]
     set last_pad [expr {$ox + $columns * $pitch_x + $pad_x}]
     set ring_plate [expr {$ox + ($count_x - 1) * $pitch_x + $plate_x}]
-    array set nets {C {n1 z} R {br ar} L {out vss}}
+    array set nets {C {n1 z} R {br ar} L {out vss} V {well vdd} Q {well inp}}
     for {set r 0} {$r < [string length $rows]} {incr r} {
         set kind [string index $rows $r]
         if {![info exists nets($kind)]} {
@@ -501,10 +503,10 @@ proc channel {x0 tracks ports} {
 }
 
 # floorplan, bottom to top: replica switches, mirror, output and comp stage
-# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
-# array
+# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, the
+# well's feed, MIM array
 set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
-set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b inn}
+set tracks {vss vdd out c n1 tail d1 d2 z ar br vin well inp vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b inn}
 set x_rows [um 32]
 set y [um 0]
 
@@ -548,8 +550,10 @@ set fingers [expr {[lindex $size(pair) 3] / $pair_units}]
 foreach unit [split [string repeat ABBA [expr {$pair_units / 2}]] ""] {
     lappend pair [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
 }
-lassign [row $x_rows $y [concat [list {pair/1 dummy vdd}] $pair [list {pair/1 dummy vdd}]] \
-    {n vdd} {inn tail}] x_end y
+
+# the pair in a well of its own, fed from vdd in the row below the MIM array
+lassign [row $x_rows $y [concat [list {pair/1 dummy well}] $pair [list {pair/1 dummy well}]] \
+    {n well} {inn tail}] x_end y
 
 # M1c in a well of its own, tied to its source d1
 lassign [row $x_rows $y [list {cascode vbpc d1 n1}] {n d1}] x_end y
@@ -557,10 +561,17 @@ lassign [row $x_rows $y [list \
     {s1p p1b vin ar} {s3p p2b ar c} {s2p p1ab br c} {gatecap br vdd vdd}] \
     {n vdd}] x_end y
 
+# the well's feed: the biased chain and the diodes, in a second piece of the well
+lassign [row $x_rows $y [list \
+    {chain vbp vdd chain1} {chain vbp chain1 chain2} {chain vbp chain2 well} gap \
+    {diode well vdd well} {diode vdd well vdd}] \
+    {n well}] x_end y
+
 # 25 Cc, 5 replica and 15 Cl units in rows of five; the rows put the
 # centroid of every kind exactly on the centre row, with the replica on it
-# and Cc and Cl around it
-lassign [capacitors $x_rows [expr {$y + [um 3]}] CLCLRCCCL 5] x_end y
+# and Cc and Cl around it; the pair's well divider (V to vdd, Q to inp)
+# sits outside them
+lassign [capacitors $x_rows [expr {$y + [um 3]}] VCLCLRCCCLVQV 5] x_end y
 channel [um 1] $tracks $ports
 
 gds write $out/amp_core.gds
