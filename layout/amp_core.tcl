@@ -328,16 +328,25 @@ proc row {x0 y0 slots well {shield {}}} {
     }
 
     # local interconnect under one upper bus, tied at the row's right end to
-    # a lower bus, so that the bus couples to that net rather than the well
+    # a bus below it, so that the bus couples to that net rather than the well
     if {$shield ne ""} {
         lassign $shield shielded tie
         set y_shield [lindex $upper_y [lsearch $upper_nets $shielded]]
-        set y_tie [lindex $lower_y [lsearch $lower_nets $tie]]
+        if {$tie in $upper_nets} {
+            set y_tie [lindex $upper_y [lsearch $upper_nets $tie]]
+            set tie_end [lindex [lsort -integer $span(up,$tie)] end]
+        } else {
+            set y_tie [lindex $lower_y [lsearch $lower_nets $tie]]
+            set tie_end [lindex [lsort -integer $span(down,$tie)] end]
+        }
+        if {$y_tie >= $y_shield} {
+            error "shield of $shielded must be tied to a bus below it, $tie is not"
+        }
         set x_tie [expr {$x_end + [um 1.0]}]
         rect locali [expr {$x0 + [um 0.2]}] [expr {$y_shield - [um 0.45]}] [expr {$x_tie + [um 0.3]}] [expr {$y_shield + [um 0.45]}]
         rect viali [expr {$x_tie - [um 0.1]}] [expr {$y_shield - [um 0.1]}] [expr {$x_tie + [um 0.1]}] [expr {$y_shield + [um 0.1]}]
         rect metal1 [expr {$x_tie - [um 0.16]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.16]}] [expr {$y_shield + [um 0.2]}]
-        rect metal2 [expr {[lindex [lsort -integer $span(down,$tie)] end]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.3]}] [expr {$y_tie + [um 0.22]}]
+        rect metal2 $tie_end [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.3]}] [expr {$y_tie + [um 0.22]}]
         via1 $x_tie $y_tie
     }
 
@@ -551,9 +560,11 @@ foreach unit [split [string repeat ABBA [expr {$pair_units / 2}]] ""] {
     lappend pair [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
 }
 
-# the pair in a well of its own, fed from vdd in the row below the MIM array
+# the pair in a well of its own, fed from vdd in the row below the MIM array;
+# the shield under plate B's bus is tied to the quiet inp, since the tail and
+# the well both move with a ground disturbance
 lassign [row $x_rows $y [concat [list {pair/1 dummy well}] $pair [list {pair/1 dummy well}]] \
-    {n well} {inn tail}] x_end y
+    {n well} {inn inp}] x_end y
 
 # M1c in a well of its own, tied to its source d1
 lassign [row $x_rows $y [list {cascode vbpc d1 n1}] {n d1}] x_end y
