@@ -220,6 +220,62 @@ Ground rejection after the split
 
    The cause at ss_cold was read from the run folder's ground deck with more nodes saved (ngspice alone, amp_core extracted), fitting the 100 kHz tone over the hold. vout moves 1088 uV against the bench ground, opposite to vss, and the pair's tail node 3980 uV, in phase with vss, while inn moves 293 uV and n1 350 uV against vss. The pair's bodies sit on vdd, which rides on vss, so the body effect moves V_SG1 and the tail by a fifth of the disturbance, and M2's gate capacitance carries that move onto the floating plate B. Bodies on the tail stop that move but cost the room that A1 needs at ss_hot and ff_hot (attempt 2). A body potential that follows the tail from above, which would keep both, was not tried.
 
+Ground rejection, fourth attempt
+   The pair M1, M2 sits in a well of its own (net well). Its DC comes from vdd through MWR_1 to MWR_3, three pfet_01v8 of 0.42/20 in series with their gates on vbp, which conduct in triode at a copy of the PMOS master's overdrive, about 7 MOhm at every corner. vbp goes to vdd while en is low, so two antiparallel lvt diodes MWD and MWU (0.42/1) hold the well near vdd then. At 100 kHz the well is divided by MIM units, 15 to vdd (Cwv) and 5 to the quiet inp (Cwq), so that three quarters of the body effect of a well on vdd remain. In the layout the feed sits in a second piece of the well below the MIM array, and the divider takes three rows of that array. The shield under plate B's bus in the pair row is tied to inp instead of the tail, which now moves with a ground disturbance. The cascode gate of M1c stays on vbpc and no M2c was added, for the reasons below.
+
+   The divider's corner was taken from a short AC deck of the feed and divider alone (the master at 50 uA, the chain, the diodes and the 20 MIM units, ngspice with each corner's models): 5.8 kHz at tt, 6.1 kHz at ss_cold, 3.8 kHz at ss_hot and 8.4 kHz at ff_hot. The well's own junctions and wiring add capacitance and lower it further. The switches bench now reads the pair's body from the well and prints its drop from vdd in hold (well_drop_mv), at most 0.41 mV (ss_hot, vout at 0.5 or 1.3 V).
+
+   Ground rejection at 100 kHz, each figure from ``signoff sim signoff/track_hold.toml ground --corner C``, on the schematic with ``--schematic`` and otherwise with amp_core extracted:
+
+   ==========================  ======  =======  ======  ======
+   ground_rejection, dB        tt      ss_cold  ss_hot  ff_hot
+   ==========================  ======  =======  ======  ======
+   before, schematic           29.1    26.2     35.5    51.0
+   before, extracted           27.2    24.9     40.2    41.3
+   fourth attempt, schematic   34.6    29.6     29.2    34.4
+   fourth attempt, extracted   32.6    28.3     28.7    37.9
+   ==========================  ======  =======  ======  ======
+
+   The schematic figures before at tt and ss_cold are ``signoff sim`` runs of the previous revision; those at ss_hot and ff_hot come from a copy of that deck run with ngspice alone, and the extracted ones before are the last whole run's (27.2 dB at tt again with ``signoff sim`` on the previous revision). The worst corner rises from 24.9 to 28.3 dB extracted, and the row stays under 35 dB.
+
+   What was built first and not kept, each with ``signoff sim`` of the ground bench unless said otherwise:
+
+   - Coupling from the tail, as planned, ten MIM units from the tail to the well and five from the tail to a new gate node of M1c fed from vbpc, both fed by diodes alone. en rises 2 ns into every bench, which lifts the tail from 0.11 V to about 1 V. At ss_hot the well followed to 2.8 V and the cascode gate to 1.0 V, and both return only through gigaohms, so the hold measured a start-up and not the disturbance (25.2 dB at ss_hot, droop -1.46 mV/us). A capacitor to inp keeps its charge through en, because inp does not move.
+   - The diodes alone as the DC path. Their resistance about zero bias is 17.5 MOhm at ff_hot and about 350 GOhm at ss_cold (10 mV across a pair in a small deck), so a corner under 10 kHz at ff_hot leaves the well at ss_cold to the junctions' leakage. At 0.84 um the well sat 167 mV below vdd at ss_cold and the switches bench's operating point failed there. The chain on vbp holds the well within a millivolt once en is high.
+   - All the well's AC on inp, an ideal quiet well on a copy of the schematic deck: 32.6, 44.4, 22.1 and 23.3 dB. The body term then no longer offsets the drains' term, which is largest at the hot corners.
+   - The cascode gate of M1c following the tail. On copies of the extracted deck an ideal gate at vbpc without its move on vss gave 19.0, 19.7, 18.7 and 17.8 dB, and no split of the well between vdd and inp lifts its worst corner above 21.4 dB. An ideal gate that adds the tail's move to vbpc gave 19.8 and 20.4 dB at tt and ss_cold. On a copy of the schematic deck with a quiet well, the quiet gate gave 24.3, 25.4, 24.3 and 23.0 dB. With d1 held, d2 still rides on vss through the mirror, so the drains' currents no longer cancel through gds1 - gds2 and gds2 alone is left. A gate that follows the tail helps only together with M2c.
+
+   M2c needs both rooms, tail to n1 and tail to d2, of at least the two saturation voltages plus 0.1 V. The switches bench prints each room's margin in hold with vout at 0.5 and 1.3 V (cascode_room_n1_mv and cascode_room_d2_mv, M1c's saturation voltage standing for M2c's). At ff_hot they are -35.7 mV (n1) and -113.1 mV (d2), and at ss_hot 52.5 mV and -10.3 mV, from ``signoff sim signoff/track_hold.toml switches`` with amp_core extracted, so M2c was not added.
+
+   Plate B's coupling in the drawn core, printed by ``tclsh tools/coupling.tcl -net inn -subckt amp_core`` from the extracted netlists of the ground runs at tt, on the previous revision and on this one:
+
+   =========  ===========  ====================
+   net        before (fF)  fourth attempt (fF)
+   =========  ===========  ====================
+   vdd        4.65         0
+   well       (on vdd)     4.63
+   tail       4.42         3.00
+   d2         3.18         3.18
+   vss        0.33         0.29
+   d1         0.01         0.01
+   inp        2.65         4.01
+   =========  ===========  ====================
+
+   To the nets that move with vss it is 11.1 fF, 1.1% of the 1 pF Cs, against the 0.5% that this attempt aimed at. Re-tying the shield moved 1.4 fF from the tail to inp. The rest is read as M2's own: the tail and d2 terms are nearly equal, as are the source and drain stripes beside each of its fingers, and the well's term is its gate poly over its own well. This was read from the figures and not traced shape by shape in the layout. No change of routing reaches 0.5% with this pair, and the sampler's 5 fF wire-load estimate on plate B adds 0.5% more on vss.
+
+   The analysis comes from copies of the extracted ground deck at each corner, run with ngspice alone, with the well's 20 MIM units all on inp (a quiet well), all on vdd, and with plate B's extracted couplings in the core moved to inp. The 100 kHz tone of each was fitted as a phasor, and each term is the difference of two runs, in percent of the 20 mV at vout. The phase is against the built figure.
+
+   ==========================================  ==============  ==============  ==============  ==============
+   term at vout                                tt              ss_cold         ss_hot          ff_hot
+   ==========================================  ==============  ==============  ==============  ==============
+   quiet well: drains on vss, rest             1.86% at -147   0.69% at -98    8.07% at -4     5.67% at -15
+   body effect of a well wholly on vdd         5.39% at 14     5.33% at 10     5.90% at 173    5.95% at 161
+   plate B's coupling in the drawn core        0.72% at 11     0.63% at 7      0.65% at 171    0.84% at 156
+   built, three quarters of the body term      2.35%, 32.6 dB  3.85%, 28.3 dB  3.66%, 28.7 dB  1.27%, 37.9 dB
+   ==========================================  ==============  ==============  ==============  ==============
+
+   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction, and the best fraction, about 0.73, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
+
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
 

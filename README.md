@@ -118,7 +118,7 @@ Every row that is not met stands in signoff/pending with its worst figure and th
 
 | row | worst figure | limit | reason |
 |---|---|---|---|
-| ground_rejection | 24.9 dB at ss_cold, 27.2 dB at tt | at least 35 dB | the pair's bodies on vdd move the tail by a fifth of vss, and M2's gate capacitance couples it to plate B; the n1-side cascode, a second cascode on d2 and a filtered NMOS bias were tried, and a tail-following well and cascode bias is the one attempt left |
+| ground_rejection | 28.3 dB at ss_cold, 28.7 dB at ss_hot (`signoff sim` of the ground bench, amp_core extracted) | at least 35 dB | the body effect of the pair's well and the pair's drains riding on vss give terms of opposite sign whose balance moves with the corner; four attempts are recorded, the last dividing the well between vdd and the quiet inp, and a second drain cascode has no room at the hot corners |
 | noise | 204.5 uV at ff_hot, 85 C | at most 200 uV | the second stages give about half the noise power; N = 1 with Cc equal to the whole 5 pF load cut the estimate from 292.2 uV, and the bound at the settling these sizes keep is about 208 uV |
 | first_stage_gain | 32.8 dB at ff_hot, 40.3 dB at ss_hot, 43.6 dB at tt | at least 46 dB | M1 and M1c share the room between the tail and n1, and the second noise attempt lifted n1 and d2 |
 
