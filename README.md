@@ -49,7 +49,7 @@ The ADC's sampling capacitor may leave vout to convert, but only to come back in
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run signoff/track_hold.toml` on this revision, the run that `make sim` and CI make. amp_core is simulated extracted from its layout (capacitance only), and bias_mirror, sampler and phase_gen from their schematics. Every bench feeds iref from a kit PMOS mirror on vdd, the way the SoC's bias generator does. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at the kit's corners as the specification sets them. Mismatch figures are the worst of 20 fixed seeds at each drawn corner. The noise row is an estimate from .noise in hold and in track at 85 C, because ngspice has no periodic noise analysis. The limits are the specification's.
+Every figure below comes from the whole run of `signoff run signoff/track_hold.toml`, the run that `make sim` and CI make, on the revision before the fourth ground rejection attempt. That attempt changed the pair's well and the drawn core, and its own single-bench runs (ground at every corner, gain, switches, step, sequence and noise) are listed in the design failures under ground rejection, fourth attempt. The whole run has not been repeated since. amp_core is simulated extracted from its layout (capacitance only), and bias_mirror, sampler and phase_gen from their schematics. Every bench feeds iref from a kit PMOS mirror on vdd, the way the SoC's bias generator does. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at the kit's corners as the specification sets them. Mismatch figures are the worst of 20 fixed seeds at each drawn corner. The noise row is an estimate from .noise in hold and in track at 85 C, because ngspice has no periodic noise analysis. The limits are the specification's.
 
 | row | bench figure | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
