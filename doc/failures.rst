@@ -265,7 +265,7 @@ Ground rejection, fourth attempt
 
    The other rows were run with amp_core extracted. ``signoff sim signoff/track_hold.toml gain switches`` at the four corners gives the same dc_gain as before (80.3, 89.0, 76.5 and 69.4 dB) and the same A1 (43.6, 52.2, 40.3 and 32.8 dB), and the headroom row's least margin stays 17.6 mV (M1c, ff_hot). ``signoff sim signoff/track_hold.toml step --corner tt,ss_hot`` gives 51.2 and 46.3 ns, 0.31 and 0.04% overshoot, and a tail of 0.12 and 0.29 mV, against 51.7 and 45.0 ns and 0.05 and 0.15 mV on the previous revision, so the tail at ss_hot keeps only 13 uV of the 0.3 mV of settling_tail. With ``--samples 20`` at ss_hot the worst settling is 62.0 ns (sample 18) and the worst overshoot 0.19%. The sequence bench meets function_typical with 2.13 mV at tt and function_from_enable_cold with 1.52 mV at ss_cold, and the noise bench gives 193.2 uV at tt and 204.2 uV at ff_hot (193.5 and 204.5 uV before). The crossings were not run.
 
-   The tail's rise was looked at once, on a copy of the step deck at ss_hot run with ngspice alone. With the well tied to vdd in that copy, vout still moves 0.22 mV between 80 ns into the hold and the end, against 0.29 mV as built, so part of the rise comes with the layout's other changes and part with the well. While en is low the well hangs on the diodes, 88 mV under vdd at ss_hot, and after en it returns through the chain with about 28 us, which is also the droop that the ground bench fits at the slow corners (-337 uV/us at ss_cold). Neither was cured.
+   The tail's rise was looked at once, on a copy of the step deck at ss_hot run with ngspice alone. With the well tied to vdd in that copy, vout still moves 0.22 mV between 80 ns into the hold and the end, against 0.29 mV as built, so part of the rise comes with the layout's other changes and part with the well. While en is low the well hangs on the diodes, 88 mV under vdd at ss_hot, and after en it returns through the chain with about 28 us, which is also the droop that the ground bench fits at the slow corners (-337 uV/us at ss_cold). Neither was cured. Two layout changes were tried against the tail on the step bench at ss_hot and not kept, the well's MIM rows all at the top of the array and the shield tied to the tail again (0.286 mV both).
 
    The analysis comes from copies of the extracted ground deck at each corner, run with ngspice alone, with the well's 20 MIM units all on inp (a quiet well), all on vdd, and with plate B's extracted couplings in the core moved to inp. The 100 kHz tone of each was fitted as a phasor, and each term is the difference of two runs, in percent of the 20 mV at vout. The phase is against the built figure.
 
@@ -278,7 +278,7 @@ Ground rejection, fourth attempt
    built, three quarters of the body term      2.35%, 32.6 dB  3.85%, 28.3 dB  3.66%, 28.7 dB  1.27%, 37.9 dB
    ==========================================  ==============  ==============  ==============  ==============
 
-   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction, and the best fraction, about 0.73, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
+   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction, and the best fraction, about 0.73, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The drift from en does not change this bound. With the well held at vdd by an ideal switch until 0.5 us, in the same copies, the droop vanishes and the built divider gives 31.5, 27.7, 31.4 and 37.9 dB. The terms are then 1.44, 0.70, 6.92 and 5.68% for the quiet well and 5.25, 4.97, 5.66 and 5.94% for the body effect, and the best fixed fraction, 0.62, gives 29.2 dB at worst. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
 
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
