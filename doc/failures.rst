@@ -241,7 +241,7 @@ Ground rejection, fourth attempt
    What was built first and not kept, each with ``signoff sim`` of the ground bench unless said otherwise:
 
    - Coupling from the tail, as planned, ten MIM units from the tail to the well and five from the tail to a new gate node of M1c fed from vbpc, both fed by diodes alone. en rises 2 ns into every bench, which lifts the tail from 0.11 V to about 1 V. At ss_hot the well followed to 2.8 V and the cascode gate to 1.0 V, and both return only through gigaohms, so the hold measured a start-up and not the disturbance (25.2 dB at ss_hot, droop -1.46 mV/us). A capacitor to inp keeps its charge through en, because inp does not move.
-   - The diodes alone as the DC path. Their resistance about zero bias is 17.5 MOhm at ff_hot and about 350 GOhm at ss_cold (10 mV across a pair in a small deck), so a corner under 10 kHz at ff_hot leaves the well at ss_cold to the junctions' leakage. At 0.84 um the well sat 167 mV below vdd at ss_cold and the switches bench's operating point failed there. The chain on vbp holds the well within a millivolt once en is high.
+   - The diodes alone as the DC path. Their resistance about zero bias is 17.5 MOhm at ff_hot and about 350 GOhm at ss_cold (10 mV across a pair in a small deck), so a corner under 10 kHz at ff_hot leaves the well at ss_cold to the junctions' leakage. With them at 0.42 um the switches bench's operating point failed at ss_cold (``signoff sim``, schematic), and a copy of that deck with 0.84 um put the well 167 mV below vdd and failed as well. The chain on vbp holds the well within a millivolt once en is high.
    - All the well's AC on inp, an ideal quiet well on a copy of the schematic deck: 32.6, 44.4, 22.1 and 23.3 dB. The body term then no longer offsets the drains' term, which is largest at the hot corners.
    - The cascode gate of M1c following the tail. On copies of the extracted deck an ideal gate at vbpc without its move on vss gave 19.0, 19.7, 18.7 and 17.8 dB, and no split of the well between vdd and inp lifts its worst corner above 21.4 dB. An ideal gate that adds the tail's move to vbpc gave 19.8 and 20.4 dB at tt and ss_cold. On a copy of the schematic deck with a quiet well, the quiet gate gave 24.3, 25.4, 24.3 and 23.0 dB. With d1 held, d2 still rides on vss through the mirror, so the drains' currents no longer cancel through gds1 - gds2 and gds2 alone is left. A gate that follows the tail helps only together with M2c.
 
@@ -278,7 +278,7 @@ Ground rejection, fourth attempt
    built, three quarters of the body term      2.35%, 32.6 dB  3.85%, 28.3 dB  3.66%, 28.7 dB  1.27%, 37.9 dB
    ==========================================  ==============  ==============  ==============  ==============
 
-   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction, and the best fraction, about 0.73, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The drift from en does not change this bound. With the well held at vdd by an ideal switch until 0.5 us, in the same copies, the droop vanishes and the built divider gives 31.5, 27.7, 31.4 and 37.9 dB. The terms are then 1.44, 0.70, 6.92 and 5.68% for the quiet well and 5.25, 4.97, 5.66 and 5.94% for the body effect, and the best fixed fraction, 0.62, gives 29.2 dB at worst. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
+   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction (the built figure is predicted to 0.1 dB), and the best fraction, 0.735, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The drift from en does not change this bound. With the well held at vdd by an ideal switch until 0.5 us, in the same copies, the droop vanishes and the built divider gives 31.5, 27.7, 31.4 and 37.9 dB. The terms are then 1.44, 0.70, 6.92 and 5.68% for the quiet well and 5.25, 4.97, 5.66 and 5.94% for the body effect, and the best fixed fraction, 0.62, gives 29.2 dB at worst. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
 
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.
