@@ -263,7 +263,7 @@ Ground rejection, fourth attempt
 
    To the nets that move with vss it is 11.1 fF, 1.1% of the 1 pF Cs, against the 0.5% that this attempt aimed at. Re-tying the shield moved 1.4 fF from the tail to inp. The rest is read as M2's own: the tail and d2 terms are nearly equal, as are the source and drain stripes beside each of its fingers, and the well's term is its gate poly over its own well. This was read from the figures and not traced shape by shape in the layout. No change of routing reaches 0.5% with this pair, and the sampler's 5 fF wire-load estimate on plate B adds 0.5% more on vss.
 
-   The other rows were run with amp_core extracted. ``signoff sim signoff/track_hold.toml gain switches`` at the four corners gives the same dc_gain as before (80.3, 89.0, 76.5 and 69.4 dB) and the same A1 (43.6, 52.2, 40.3 and 32.8 dB), and the headroom row's least margin stays 17.6 mV (M1c, ff_hot). ``signoff sim signoff/track_hold.toml step --corner tt,ss_hot`` gives 51.2 and 46.3 ns, 0.31 and 0.04% overshoot, and a tail of 0.12 and 0.29 mV, against 51.7 and 45.0 ns and 0.05 and 0.15 mV on the previous revision, so the tail at ss_hot keeps only 13 uV of the 0.3 mV of settling_tail. With ``--samples 20`` at ss_hot the worst settling is 62.0 ns (sample 18) and the worst overshoot 0.19%. The sequence bench meets function_typical with 2.13 mV at tt and function_from_enable_cold with 1.52 mV at ss_cold, and the noise bench gives 193.2 uV at tt and 204.2 uV at ff_hot (193.5 and 204.5 uV before). The crossings were not run.
+   The other rows were run with amp_core extracted. ``signoff sim signoff/track_hold.toml gain switches`` at the four corners gives the same dc_gain as before (80.3, 89.0, 76.5 and 69.4 dB) and the same A1 (43.6, 52.2, 40.3 and 32.8 dB), and the headroom row's least margin stays 17.6 mV (M1c, ff_hot). ``signoff sim signoff/track_hold.toml step --corner tt,ss_hot`` gives 51.2 and 46.3 ns, 0.31 and 0.04% overshoot, and a tail of 0.12 and 0.29 mV, against 51.7 and 45.0 ns and 0.05 and 0.15 mV on the previous revision, so the tail at ss_hot keeps only 13 uV of the 0.3 mV of settling_tail. With ``--samples 20`` at ss_hot the worst settling is 62.0 ns (sample 18) and the worst overshoot 0.19%. The sequence bench meets function_typical with 2.13 mV at tt and function_from_enable_cold with 1.52 mV at ss_cold, and the noise bench gives 193.2 uV at tt and 204.2 uV at ff_hot (193.5 and 204.5 uV before). ``signoff sim signoff/track_hold.toml loop`` at the four corners gives a hold margin of 77.6 deg and a track margin of 70.8 deg at worst. The crossings were not run.
 
    The tail's rise was looked at once, on a copy of the step deck at ss_hot run with ngspice alone. With the well tied to vdd in that copy, vout still moves 0.22 mV between 80 ns into the hold and the end, against 0.29 mV as built, so part of the rise comes with the layout's other changes and part with the well. While en is low the well hangs on the diodes, 88 mV under vdd at ss_hot, and after en it returns through the chain with about 28 us, which is also the droop that the ground bench fits at the slow corners (-337 uV/us at ss_cold). Neither was cured. Two layout changes were tried against the tail on the step bench at ss_hot and not kept, the well's MIM rows all at the top of the array and the shield tied to the tail again (0.286 mV both).
 
