@@ -52,14 +52,13 @@ ecopy_inn copy_inn 0 inn_amp 0 1
 ecopy_vbp copy_vbp 0 vbp 0 1
 ecopy_vbnc copy_vbnc 0 vbnc 0 1
 ecopy_vbpc copy_vbpc 0 vbpc 0 1
-ecopy_well copy_well 0 xcore.xota.well 0 1
 
 * replicas of one unit each on the copies: the drawn core is simulated
 * extracted, where devices are renumbered and cannot be read by name.
 * Each line must keep its unit's size in xschem/ota.sch or xschem/comp_stage.sch,
 * which tests/replicas.test checks
-xreplica_m1 copy_d1 vref copy_tail copy_well sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xreplica_m2 copy_d2 copy_inn copy_tail copy_well sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xreplica_m1 copy_d1 vref copy_tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xreplica_m2 copy_d2 copy_inn copy_tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xreplica_m1c copy_n1 copy_vbpc copy_d1 copy_d1 sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xreplica_m3 copy_x3 copy_d2 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=32 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xreplica_m4 copy_x4 copy_d2 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=32 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -158,15 +157,14 @@ set s3_at = "$&ron_s3_at_v"
 set names = ( m1 m2 m1c m3 m4 m3c m4c m5 m6 m6c m7 m7c mi1 mi2 mo1 mo2 mns mb1 mpb2 mpv mpq mpm mpb mnc mnv mnr mpr )
 set paths = ( replica_m1 replica_m2 replica_m1c replica_m3 replica_m4 replica_m3c replica_m4c replica_m5 replica_m6 replica_m6c replica_m7 replica_m7c bias.xmi1 bias.xmi2 bias.xmo1 bias.xmo2 bias.xmns bias.xmb1 bias.xmpb2 bias.xmpv bias.xmpq bias.xmpm bias.xmpb bias.xmnc bias.xmnv bias.xmnr bias.xmpr )
 set models = ( pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt nfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_01v8_lvt pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt )
-set copies = ( copy_tail copy_d1 copy_d2 copy_x3 copy_x4 copy_n1 copy_c copy_out copy_inn copy_vbp copy_vbnc copy_vbpc copy_well )
-set nets = ( xcore.xota.tail xcore.xota.d1 xcore.xota.d2 xcore.xota.x3 xcore.xota.x4 xcore.n1 xcore.xcomp.c vout_amp inn_amp vbp vbnc vbpc xcore.xota.well )
+set copies = ( copy_tail copy_d1 copy_d2 copy_x3 copy_x4 copy_n1 copy_c copy_out copy_inn copy_vbp copy_vbnc copy_vbpc )
+set nets = ( xcore.xota.tail xcore.xota.d1 xcore.xota.d2 xcore.xota.x3 xcore.xota.x4 xcore.n1 xcore.xcomp.c vout_amp inn_amp vbp vbnc vbpc )
 set least = ( )
 foreach name $names
   set least = ( $least 1e6 )
 end
 set least_mv = 1e6
 set least_name = none
-set well_drop_mv = -1e6
 set room_n1_mv = 1e6
 set room_d2_mv = 1e6
 set least_level = none
@@ -221,11 +219,7 @@ foreach level 0.5 1.3
   end
   set least = ( $updated )
 
-  * the pair's well against vdd, and the room for a cascode on each pair drain
-  let drop = 1000 * (v(vdd) - v(xcore.xota.well))
-  if drop gt $well_drop_mv
-    set well_drop_mv = "$&drop"
-  end
+  * room for a cascode on each pair drain, M1c's saturation voltage standing for a second one
   let sat_pair = abs(@m.xreplica_m1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let sat_pair2 = abs(@m.xreplica_m2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let sat_cascode = abs(@m.xreplica_m1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -316,7 +310,6 @@ foreach name $names
   set index = "$&next"
 end
 echo m5_switched_headroom_mv = $m5_switched_text
-echo well_drop_mv = $well_drop_mv
 echo cascode_room_n1_mv = $room_n1_mv
 echo cascode_room_d2_mv = $room_d2_mv
 echo headroom_mv = $least_mv

@@ -85,9 +85,8 @@ Operating conditions
 Results
 -------
 
-The figures come from ``signoff run signoff/track_hold.toml``, which CI also runs, on the
-revision before the fourth ground rejection attempt, whose own runs are in the design failures
-under ground rejection, fourth attempt; the whole run has not been repeated since. amp_core is the extracted layout (capacitance only) and the other blocks are schematics,
+The figures come from ``signoff run signoff/track_hold.toml`` on this revision, which CI also
+runs. amp_core is the extracted layout (capacitance only) and the other blocks are schematics,
 except where a row says model. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Mismatch is 20 fixed seeds at tt and both slow
 corners, the worst seed shown. Noise is an estimate from .noise in hold and in track at 85 C,

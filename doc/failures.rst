@@ -278,7 +278,9 @@ Ground rejection, fourth attempt
    built, three quarters of the body term      2.35%, 32.6 dB  3.85%, 28.3 dB  3.66%, 28.7 dB  1.27%, 37.9 dB
    ==========================================  ==============  ==============  ==============  ==============
 
-   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction (the built figure is predicted to 0.1 dB), and the best fraction, 0.735, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The drift from en does not change this bound. With the well held at vdd by an ideal switch until 0.5 us, in the same copies, the droop vanishes and the built divider gives 31.5, 27.7, 31.4 and 37.9 dB. The terms are then 1.44, 0.70, 6.92 and 5.68% for the quiet well and 5.25, 4.97, 5.66 and 5.94% for the body effect, and the best fixed fraction, 0.62, gives 29.2 dB at worst. The row stays unmet with 28.3 dB at ss_cold, after four recorded attempts.
+   The row needs 1.78% or less. The body term is 5.3 to 6.0% at every corner, while the drains' term runs from 0.69% at ss_cold to 8.07% at ss_hot, so any fixed fraction of the body term offsets one end of that range only. The runs are linear in the fraction (the built figure is predicted to 0.1 dB), and the best fraction, 0.735, gives 28.5 dB at worst. With plate B's couplings in the core removed and the fraction set afresh (0.85), the worst corner is still 28.5 dB, so the floor from plate B's coupling is not what bounds the row. With ideal elements on M1's side alone the row is further off: a quiet well gives 34.6, 43.2, 21.9 and 24.9 dB extracted (the first row of the table), and a quiet or tail-following gate on M1c is worse still (above). Elements that hold both drains to the tail need M2c, which has no room at the hot corners. The drift from en does not change this bound. With the well held at vdd by an ideal switch until 0.5 us, in the same copies, the droop vanishes and the built divider gives 31.5, 27.7, 31.4 and 37.9 dB. The terms are then 1.44, 0.70, 6.92 and 5.68% for the quiet well and 5.25, 4.97, 5.66 and 5.94% for the body effect, and the best fixed fraction, 0.62, gives 29.2 dB at worst. The divided well reached 28.3 dB at worst, its best figure.
+
+   The attempt was not kept. It raised the worst corner by 3.4 dB on a row that stays unmet, and in exchange the settling tail at ss_hot rose from 0.15 to 0.29 mV against the 0.3 mV of settling_tail, ground rejection at ss_hot fell from 40.2 to 28.7 dB, and the well needed about 28 us after en to come back to vdd. The well, its feed, the divider and the shield's tie to inp were taken out again, so ota and the drawn core are those of the previous revision. The switches bench keeps the two cascode rooms as printed figures (cascode_room_n1_mv and cascode_room_d2_mv) for the first stage's room at the fast corners. The row stays unmet after four recorded attempts.
 
 Crossings
    The first run of ``make crossings``, on the schematic of an earlier revision, missed the settling tail row at ff with 85 C and 1.62 V (0.68 mV), at fs (0.59 mV) and at ff with res and cap high (0.41 mV), with settling 75.2, 65.2 and 45.9 ns. The cause is the slow doublet recorded under settling at ss_hot. At fs the first stage gave 30.4 dB and the DC gain 66.03 dB, against 66 dB, from the same lack of V_SD on M1 as at ff_hot.

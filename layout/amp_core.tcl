@@ -13,8 +13,6 @@ array set size {
     s2n      {nfet_01v8_lvt     2.2   0.15 1}
     s2p      {pfet_01v8_lvt     0.42  0.35 1}
     gatecap  {pfet_01v8_lvt     6     1    1}
-    diode    {pfet_01v8_lvt     0.42  1    1}
-    chain    {pfet_01v8         0.42  20   1}
     unitcap  {cap_mim_m3_1      10    10   1}
     rz       {res_high_po_5p73  5.73  6.8  1}
     rd       {res_high_po_1p41  1.41  9.2  1}
@@ -328,25 +326,16 @@ proc row {x0 y0 slots well {shield {}}} {
     }
 
     # local interconnect under one upper bus, tied at the row's right end to
-    # a bus below it, so that the bus couples to that net rather than the well
+    # a lower bus, so that the bus couples to that net rather than the well
     if {$shield ne ""} {
         lassign $shield shielded tie
         set y_shield [lindex $upper_y [lsearch $upper_nets $shielded]]
-        if {$tie in $upper_nets} {
-            set y_tie [lindex $upper_y [lsearch $upper_nets $tie]]
-            set tie_end [lindex [lsort -integer $span(up,$tie)] end]
-        } else {
-            set y_tie [lindex $lower_y [lsearch $lower_nets $tie]]
-            set tie_end [lindex [lsort -integer $span(down,$tie)] end]
-        }
-        if {$y_tie >= $y_shield} {
-            error "shield of $shielded must be tied to a bus below it, $tie is not"
-        }
+        set y_tie [lindex $lower_y [lsearch $lower_nets $tie]]
         set x_tie [expr {$x_end + [um 1.0]}]
         rect locali [expr {$x0 + [um 0.2]}] [expr {$y_shield - [um 0.45]}] [expr {$x_tie + [um 0.3]}] [expr {$y_shield + [um 0.45]}]
         rect viali [expr {$x_tie - [um 0.1]}] [expr {$y_shield - [um 0.1]}] [expr {$x_tie + [um 0.1]}] [expr {$y_shield + [um 0.1]}]
         rect metal1 [expr {$x_tie - [um 0.16]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.16]}] [expr {$y_shield + [um 0.2]}]
-        rect metal2 $tie_end [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.3]}] [expr {$y_tie + [um 0.22]}]
+        rect metal2 [expr {[lindex [lsort -integer $span(down,$tie)] end]}] [expr {$y_tie - [um 0.22]}] [expr {$x_tie + [um 0.3]}] [expr {$y_tie + [um 0.22]}]
         via1 $x_tie $y_tie
     }
 
@@ -362,8 +351,8 @@ proc row {x0 y0 slots well {shield {}}} {
     return [list $x_end [expr {$y_tap + [um 1.6] + $margin}]]
 }
 
-# MIM array: active rows of Cc (C), the replica Cs (R), Cl (L) and the
-# well divider (V, Q) inside a ring of shorted dummies; each row's tops and bottoms run left to the
+# MIM array: active rows of Cc (C), the replica Cs (R) and Cl (L) inside a
+# ring of shorted dummies; each row's tops and bottoms run left to the
 # channel on metal5, except Cl's bottoms, which end on the ring's vss
 proc capacitors {x0 y0 rows columns} {
     global cell
@@ -422,7 +411,7 @@ proc capacitors {x0 y0 rows columns} {
     set last_plate [expr {$ox + $columns * $pitch_x + $plate_x}]
     set last_pad [expr {$ox + $columns * $pitch_x + $pad_x}]
     set ring_plate [expr {$ox + ($count_x - 1) * $pitch_x + $plate_x}]
-    array set nets {C {n1 z} R {br ar} L {out vss} V {well vdd} Q {well inp}}
+    array set nets {C {n1 z} R {br ar} L {out vss}}
     for {set r 0} {$r < [string length $rows]} {incr r} {
         set kind [string index $rows $r]
         if {![info exists nets($kind)]} {
@@ -512,10 +501,10 @@ proc channel {x0 tracks ports} {
 }
 
 # floorplan, bottom to top: replica switches, mirror, output and comp stage
-# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, the
-# well's feed, MIM array
+# with Rz and Rd, PMOS sources, input pair, n1 cascode, PMOS switches, MIM
+# array
 set ports {inp inn out vin vbp vbnc vbpc p1 p1b p1a p1ab p2 p2b vdd vss}
-set tracks {vss vdd out c n1 tail d1 d2 z ar br vin well inp vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b inn}
+set tracks {vss vdd out c n1 tail d1 d2 z ar br vin inp vbp vbpc vbnc p1 p1b p1a p1ab p2 p2b inn}
 set x_rows [um 32]
 set y [um 0]
 
@@ -559,12 +548,8 @@ set fingers [expr {[lindex $size(pair) 3] / $pair_units}]
 foreach unit [split [string repeat ABBA [expr {$pair_units / 2}]] ""] {
     lappend pair [expr {$unit eq "A" ? "pair/$fingers inp tail d1" : "pair/$fingers inn tail d2"}]
 }
-
-# the pair in a well of its own, fed from vdd in the row below the MIM array;
-# the shield under plate B's bus is tied to the quiet inp, since the tail and
-# the well both move with a ground disturbance
-lassign [row $x_rows $y [concat [list {pair/1 dummy well}] $pair [list {pair/1 dummy well}]] \
-    {n well} {inn inp}] x_end y
+lassign [row $x_rows $y [concat [list {pair/1 dummy vdd}] $pair [list {pair/1 dummy vdd}]] \
+    {n vdd} {inn tail}] x_end y
 
 # M1c in a well of its own, tied to its source d1
 lassign [row $x_rows $y [list {cascode vbpc d1 n1}] {n d1}] x_end y
@@ -572,17 +557,10 @@ lassign [row $x_rows $y [list \
     {s1p p1b vin ar} {s3p p2b ar c} {s2p p1ab br c} {gatecap br vdd vdd}] \
     {n vdd}] x_end y
 
-# the well's feed: the biased chain and the diodes, in a second piece of the well
-lassign [row $x_rows $y [list \
-    {chain vbp vdd chain1} {chain vbp chain1 chain2} {chain vbp chain2 well} gap \
-    {diode well vdd well} {diode vdd well vdd}] \
-    {n well}] x_end y
-
 # 25 Cc, 5 replica and 15 Cl units in rows of five; the rows put the
 # centroid of every kind exactly on the centre row, with the replica on it
-# and Cc and Cl around it; the pair's well divider (V to vdd, Q to inp)
-# sits outside them
-lassign [capacitors $x_rows [expr {$y + [um 3]}] VCLCLRCCCLVQV 5] x_end y
+# and Cc and Cl around it
+lassign [capacitors $x_rows [expr {$y + [um 3]}] CLCLRCCCL 5] x_end y
 channel [um 1] $tracks $ports
 
 gds write $out/amp_core.gds

@@ -49,7 +49,7 @@ The ADC's sampling capacitor may leave vout to convert, but only to come back in
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run signoff/track_hold.toml`, the run that `make sim` and CI make, on the revision before the fourth ground rejection attempt. That attempt changed the pair's well and the drawn core, and its own single-bench runs (ground at every corner, gain, switches, step, sequence and noise) are listed in the design failures under ground rejection, fourth attempt. The whole run has not been repeated since. amp_core is simulated extracted from its layout (capacitance only), and bias_mirror, sampler and phase_gen from their schematics. Every bench feeds iref from a kit PMOS mirror on vdd, the way the SoC's bias generator does. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at the kit's corners as the specification sets them. Mismatch figures are the worst of 20 fixed seeds at each drawn corner. The noise row is an estimate from .noise in hold and in track at 85 C, because ngspice has no periodic noise analysis. The limits are the specification's.
+Every figure below comes from the whole run of `signoff run signoff/track_hold.toml` on this revision, the run that `make sim` and CI make. amp_core is simulated extracted from its layout (capacitance only), and bias_mirror, sampler and phase_gen from their schematics. Every bench feeds iref from a kit PMOS mirror on vdd, the way the SoC's bias generator does. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at the kit's corners as the specification sets them. Mismatch figures are the worst of 20 fixed seeds at each drawn corner. The noise row is an estimate from .noise in hold and in track at 85 C, because ngspice has no periodic noise analysis. The limits are the specification's.
 
 | row | bench figure | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ Every row that is not met stands in signoff/pending with its worst figure and th
 
 | row | worst figure | limit | reason |
 |---|---|---|---|
-| ground_rejection | 28.3 dB at ss_cold, 28.7 dB at ss_hot (`signoff sim` of the ground bench, amp_core extracted) | at least 35 dB | the body effect of the pair's well and the pair's drains riding on vss give terms of opposite sign whose balance moves with the corner; four attempts are recorded, the last dividing the well between vdd and the quiet inp, and a second drain cascode has no room at the hot corners |
+| ground_rejection | 24.9 dB at ss_cold, 27.2 dB at tt | at least 35 dB | the body effect of the pair's well and the pair's drains riding on vss give terms of opposite sign whose balance moves with the corner; four attempts are recorded, and the last, the well divided between vdd and the quiet inp, reached 28.3 dB at worst but took most of the settling tail's margin and was not kept; a second drain cascode has no room at the hot corners |
 | noise | 204.5 uV at ff_hot, 85 C | at most 200 uV | the second stages give about half the noise power; N = 1 with Cc equal to the whole 5 pF load cut the estimate from 292.2 uV, and the bound at the settling these sizes keep is about 208 uV |
 | first_stage_gain | 32.8 dB at ff_hot, 40.3 dB at ss_hot, 43.6 dB at tt | at least 46 dB | M1 and M1c share the room between the tail and n1, and the second noise attempt lifted n1 and d2 |
 
