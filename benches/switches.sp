@@ -165,6 +165,8 @@ foreach name $names
 end
 set least_mv = 1e6
 set least_name = none
+set room_n1_mv = 1e6
+set room_d2_mv = 1e6
 set least_level = none
 
 * sign of the margin on the known cases, triode below zero and saturation above
@@ -216,6 +218,19 @@ foreach level 0.5 1.3
     set index = "$&next"
   end
   set least = ( $updated )
+
+  * room for a cascode on each pair drain, M1c's saturation voltage standing for a second one
+  let sat_pair = abs(@m.xreplica_m1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sat_pair2 = abs(@m.xreplica_m2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sat_cascode = abs(@m.xreplica_m1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let room_n1 = 1000 * (v(xcore.xota.tail) - v(xcore.n1) - sat_pair - sat_cascode - 0.1)
+  let room_d2 = 1000 * (v(xcore.xota.tail) - v(xcore.xota.d2) - sat_pair2 - sat_cascode - 0.1)
+  if room_n1 lt $room_n1_mv
+    set room_n1_mv = "$&room_n1"
+  end
+  if room_d2 lt $room_d2_mv
+    set room_d2_mv = "$&room_d2"
+  end
 end
 
 * tie vout to its hold level, the same operating point with vout at ac ground
@@ -295,6 +310,8 @@ foreach name $names
   set index = "$&next"
 end
 echo m5_switched_headroom_mv = $m5_switched_text
+echo cascode_room_n1_mv = $room_n1_mv
+echo cascode_room_d2_mv = $room_d2_mv
 echo headroom_mv = $least_mv
 
 * the figure parser reads name = number, so the least device goes on a line without one
