@@ -241,6 +241,56 @@ Settling with the wider switches
 ADC's switch on vout
    The step and sample decks with the ADC's switch (step_adc, sample_adc) miss in this revision for the same doublet: step_adc.settle_ns 116.4 ns at ss_hot, sample_adc.held_error_mv 10.4 mV at tt and 14.1 mV at ss_hot, worst on the 0.5 V sample after a 1.3 V hold. The capacitance of the switch itself sits on vout and is not matched at c, so the overshoot grows with the switch: in the trial with ideal Rd and Rz, a 60/120 transmission gate gave 2.13% and a 180/360 gate 5.17%, against 0.73% with no switch. The bench switch is therefore 20/40 (about 0.2 kOhm at tt), which in that trial gave 52.9 ns and 1.26% at tt, 63.5 ns and 1.23% at ss_hot, and held errors of 1.95 mV at tt and 1.68 mV at ss_hot.
 
+S1 sized for the source
+   Through the benches' 1 kOhm source, vin's own track load distorts the sine before S1 samples it. With S1 and S1r both at NMOS lvt 100/0.15 and PMOS lvt 400/0.35, vin carried 3.45 pF at 0.5 V and 5.84 pF at 1.3 V at tt, mostly the two PMOS channels (140 um2 each) turning on between 0.5 and 0.9 V. The sine bench gave 40.69 dB, second harmonic largest, and the switches bench a source_delay_change_ps of 2410 ps, against 2409 ps read from the network's own phase. A delay that changes linearly by that much over the range gives a second harmonic of w dtau / 4, 40.8 dB, so the figure predicts the sine bench. 66 dB needs about 130 ps of change for a linear shape, and at most 33 ps for any shape, which is the source_delay_change row.
+
+   Each trial below is ``signoff sim signoff/track_hold.toml sine --corner tt`` and ``signoff sim signoff/track_hold.toml switches`` at tt and ss_cold, where s1_change is largest, on the schematic of the sampler and amp_core extracted. The run folders are named in the last column.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - trial
+        - S1 NMOS, PMOS
+        - S1r NMOS, PMOS
+        - sine.sfdr_db, tt
+        - s1_change, ss_cold
+        - source_delay_change, tt
+        - runs
+      * - start
+        - 100/0.15, 400/0.35
+        - as S1
+        - 40.69 dB
+        - 61.77 Ohm
+        - 2410 ps
+        - base_sine_tt, base_switches_tt, base_switches_cold
+      * - 1
+        - 100/0.15, 400/0.35
+        - 10/0.15, 40/0.35
+        - 45.73 dB
+        - 61.77 Ohm
+        - 1336 ps
+        - t1_sine_tt, t1_switches
+      * - 2
+        - 400/0.15, 300/0.35
+        - 40/0.15, 30/0.35
+        - 50.28 dB
+        - 64.27 Ohm
+        - 862 ps
+        - t3_sine_tt, t3_switches, t3_phases
+      * - 3, kept
+        - 280/0.15, 320/0.35
+        - 28/0.15, 32/0.35
+        - 48.73 dB
+        - 63.99 Ohm
+        - 978 ps
+        - f_sine_tt, f_switches, f_phases, f_step, f_sample
+
+   S1r only has to bring plate A' to vin within the track phase, so a tenth of S1 serves, and that alone gained 5 dB (trial 1). A wider NMOS lets the PMOS shrink for the same s1_change, which peaks at ss_cold near 0.85 V, where both channels are weak. Trial 2 was the best sine of all, but with each phase line loaded by three times the main switch's gates, p1's estimated load is 1.81 pF and phases.lead_max_ns was 2.08 ns at ss_hot against 2 ns. Trial 3 keeps p1's estimate at 1.29 pF and p1b's at 2.69 pF, and every phases row holds at the four corners (lead at most 1.89 ns at ss_hot, non-overlap at least 0.64 ns at ff_hot). Its switches rows hold at the four corners: s1_change 11.2 to 64.0 Ohm, S3's time constant at most 142 ps, and source_delay_change 605 to 978 ps against the stretch row's 33 ps. The step rows hold at tt and ss_hot (settling 54.0 and 60.4 ns, 68.3 ns at most over 20 seeds, tail 0.081 mV), and the sample bench gives 1.90 mV at tt and 1.10 mV at ss_hot, against 2.01 and 1.09 mV before (base_sample).
+
+   Two more ideas were tried outside the benches, on a deck of S1, S1r and both plates alone, which gave the sine bench's figure within 0.1 dB on the three trials above. pfet_01v8 at L = 0.15 holds about a fifth of the lvt device's channel charge for the same conductance, but it turns on only near 1 V. With NMOS lvt 100/0.3 and PMOS 200/0.15 the sine gave 55.4 dB at tt, while S1's resistance rose to 1.86 kOhm near 0.95 V at ss_cold, where the NMOS is already off and the PMOS not yet on. None of 36 such sizes, NMOS lvt or standard from 300 to 1000 um with PMOS from 200 to 800 um, met 70 Ohm at ss_cold. Equal channel areas of lvt devices (NMOS 700/0.15 and PMOS 300/0.35, S1r 20/0.15 and 10/0.35) gave 53.5 dB with s1_change 59.5 Ohm, the second and third harmonics then about equal: vin's capacitance rises by about 0.7 pF where both channels conduct and falls only slowly as the NMOS turns off.
+
+   A transmission gate therefore cannot reach 66 dB through 1 kOhm with s1_change at most 70 Ohm. Its channel capacitance on vin is that of every channel that conducts, and the lvt PMOS that s1_change needs at ss_cold turns on inside the input range. Trial 3's PMOS is 112 um2, 0.88 pF of gate at ff_hot. With both switches off, the junctions and overlaps of trial 3 change vin's load by only 5 fF over the range at tt (37 fF at the starting sizes, outside the benches), so the channels are the cause. The best sine bench figure was 50.3 dB (trial 2), and 48.7 dB with the phase lines' load kept. 53.5 dB outside the benches needed a 700 um NMOS, whose gates p1's driver is not sized for. The cure is a bootstrapped S1, whose gate follows vin so that its channel charge does not, drawn with small junctions, while S1r can stay a small transmission gate. sine_sfdr and source_delay_change stay unmet.
+
 Layout of amp_core
 ------------------
 
