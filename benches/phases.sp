@@ -18,13 +18,13 @@ xdut clk en p1 p1b p1a p1ab p2 p2b vdd_phase 0 phase_gen
 
 * estimated load of every phase line, plain capacitors until layout
 * three times the on-state gate capacitance of the main switch at ff_hot, for the main
-* sampler and its replica with room to spare, plus 60 fF for about 400 um of wiring
+* sampler and the replica at twice its size, plus 60 fF for about 400 um of wiring
 
-* S1 nmos 280/0.15, 409 fF
-cp1 p1 0 1.29p
+* S1 nmos 100/0.15, 146 fF
+cp1 p1 0 500f
 
-* S1 pmos 320/0.35, 876 fF
-cp1b p1b 0 2.69p
+* S1 pmos 400/0.35, 1095 fF
+cp1b p1b 0 3.35p
 
 * S2 nmos 2.2/0.15, 3.2 fF
 cp1a p1a 0 70f

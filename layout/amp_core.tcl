@@ -6,8 +6,8 @@ array set size {
     mirror   {nfet_01v8_lvt     32    2    4}
     mirrorc  {nfet_01v8         32    0.5  8}
     output   {nfet_01v8_lvt     16    0.5  2}
-    s1n      {nfet_01v8_lvt     28    0.15 4}
-    s1p      {pfet_01v8_lvt     32    0.35 4}
+    s1n      {nfet_01v8_lvt     100   0.15 10}
+    s1p      {pfet_01v8_lvt     400   0.35 40}
     s3n      {nfet_01v8_lvt     40    0.15 8}
     s3p      {pfet_01v8_lvt     80    0.35 16}
     s2n      {nfet_01v8_lvt     2.2   0.15 1}

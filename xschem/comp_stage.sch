@@ -142,14 +142,13 @@ C {devices/lab_pin.sym} 300 600 2 0 {name=l121 lab=ar}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 570 0 0 {name=Csr_5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 540 2 0 {name=l122 lab=br}
 C {devices/lab_pin.sym} 400 600 2 0 {name=l123 lab=ar}
-T {S1r, a tenth of S1, plate A prime on the drains} -40 740 0 0 0.2 0.2 {}
-T {less channel charge on vin, A prime still settles in track} -40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1rn_1 L=0.15 W=28 nf=4 model=nfet_01v8_lvt spiceprefix=X}
+T {S1r, a copy of S1, plate A prime on the drains} -40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1rn_1 L=0.15 W=100 nf=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l134 lab=p1}
 C {devices/lab_pin.sym} 20 770 2 0 {name=l135 lab=ar}
 C {devices/lab_pin.sym} 20 830 2 0 {name=l136 lab=vin}
 C {devices/lab_pin.sym} 20 800 2 0 {name=l137 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M1rp_1 L=0.35 W=32 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M1rp_1 L=0.35 W=400 nf=40 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l138 lab=p1b}
 C {devices/lab_pin.sym} 220 770 2 0 {name=l139 lab=vin}
 C {devices/lab_pin.sym} 220 830 2 0 {name=l140 lab=ar}

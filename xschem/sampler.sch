@@ -38,19 +38,19 @@ T {unit cell, one fifth of cs} 780 -125 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -210 0 0 {name=l9 lab=inn}
 C {devices/lab_pin.sym} 800 -150 0 0 {name=l10 lab=a}
 T {s1 vin to a, p1} -60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS1N L=0.15 W=280 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS1N L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=p1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l12 lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l13 lab=vin}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l14 lab=vss}
-T {wide, carries mid-range so the pfet can shrink} -40 45 0 0 0.2 0.2 {}
+T {with the pfet, ron change under 70 ohm at ss_cold} -40 45 0 0 0.2 0.2 {}
 T {plate a on the drain, fewer strips} -40 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1P L=0.35 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1P L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=p1b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l16 lab=vin}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=a}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l18 lab=vdd}
-T {least channel on vin for 70 ohm change at ss_cold} 360 45 0 0 0.2 0.2 {}
+T {4x the nfet, mid-range ron peak} 360 45 0 0 0.2 0.2 {}
 T {s3 a to out, p2} -60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MS3N L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=p2}
