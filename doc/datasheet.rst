@@ -30,8 +30,8 @@ Pins
      - input
      - 0.5 to 1.3 V
      - monitor voltage; in track it carries Cs, the replica's 1 pF and the channels of S1 and
-       S1r, 3.3 to 4.5 pF over the range and the corners (more toward 1.3 V), and 0.28 to
-       0.33 pF in hold
+       S1r, 3.4 to 6.2 pF over the range and the corners (more toward 1.3 V), and 0.45 to
+       0.55 pF in hold
    * - vref
      - input
      - 0.5 V

@@ -183,8 +183,8 @@ The landed IP, with amp_core drawn, the model and the datasheet in place, was re
    * - R25
      - tt, a 2.34 MHz sine through the 1 kOhm source: 38.2 dB SFDR on the transistors against 83.8 dB on the model, which puts no capacitance on vin. vin carries Cs, the replica and the channels of S1 and S1r, not the 2 pF of the port table.
      - misleads the datasheet, risks the SFDR row
-     - vin's load stated over its range. S1 and S1r sized for the source (see the design failures, S1 sized for the source); the model's vin node is not built on this revision.
-     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.3 to 4.5 pF in track and 0.28 to 0.33 pF in hold over the range and the four corners, in the README and the datasheet. sine.sfdr_db 48.7 dB at tt through 1 kOhm (``signoff sim signoff/track_hold.toml sine --corner tt``), against the 66 dB of the stretch row sine_sfdr. Open.
+     - vin's load stated over its range. Transmission gates sized for the source were tried and not kept (see the design failures, S1 sized for the source); the model's vin node is not built on this revision.
+     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold over the range and the four corners, in the README and the datasheet. sine.sfdr_db 40.69 dB at tt through 1 kOhm (``signoff sim signoff/track_hold.toml sine --corner tt``), against the 66 dB of the stretch row sine_sfdr. Open.
    * - R26
      - tt, 85 C: the only trial under 200 uV needed Rd at about 0.25 kOhm, which makes the amplifier the Miller amplifier with a nulling resistor that the specification rejects.
      - blocks noise with the technique kept
@@ -239,4 +239,4 @@ The plan's section on changes after the drawn core was read once more for faults
      - Replacing the met row s1_change by a row on (R_source + R_on) C would let S1 shrink fourfold, and a model that sees vin's load cannot keep model.sfdr_db at 84 dB.
      - would ease a gate
      - s1_change stays gated beside any new row; the model's SFDR through the source may print below the stretch figure.
-     - switches.s1_change_ohm 11.2 to 64.0 Ohm, still gated, beside the stretch row source_delay_change at 605 to 978 ps against 33 ps, both from ``signoff sim signoff/track_hold.toml switches`` at the four corners. The model's vin node is not built on this revision.
+     - switches.s1_change_ohm 4.3 to 61.8 Ohm, still gated, beside the stretch row source_delay_change at 1525 to 2553 ps against 33 ps, from ``signoff sim signoff/track_hold.toml switches`` at the four corners. The model's vin node is not built on this revision.

@@ -277,19 +277,28 @@ S1 sized for the source
         - 64.27 Ohm
         - 862 ps
         - t3_sine_tt, t3_switches, t3_phases
-      * - 3, kept
+      * - 3
         - 280/0.15, 320/0.35
         - 28/0.15, 32/0.35
         - 48.73 dB
         - 63.99 Ohm
         - 978 ps
-        - f_sine_tt, f_switches, f_phases, f_step, f_sample
+        - f_sine_tt, f_switches, f_phases, f_step, f_sample, f_model, f_model3
+      * - 4
+        - 280/0.15, 320/0.35
+        - as S1
+        - 43.87 dB
+        - 63.99 Ohm, as trial 3
+        - not run
+        - f2_sine_tt, f2_step, f2_model
 
-   S1r only has to bring plate A' to vin within the track phase, so a tenth of S1 serves, and that alone gained 5 dB (trial 1). A wider NMOS lets the PMOS shrink for the same s1_change, which peaks at ss_cold near 0.85 V, where both channels are weak. Trial 2 was the best sine of all, but with each phase line loaded by three times the main switch's gates, p1's estimated load is 1.81 pF and phases.lead_max_ns was 2.08 ns at ss_hot against 2 ns. Trial 3 keeps p1's estimate at 1.29 pF and p1b's at 2.69 pF, and every phases row holds at the four corners (lead at most 1.89 ns at ss_hot, non-overlap at least 0.64 ns at ff_hot). Its switches rows hold at the four corners: s1_change 11.2 to 64.0 Ohm, S3's time constant at most 142 ps, and source_delay_change 605 to 978 ps against the stretch row's 33 ps. The step rows hold at tt and ss_hot (settling 54.0 and 60.4 ns, 68.3 ns at most over 20 seeds, tail 0.081 mV), and the sample bench gives 1.90 mV at tt and 1.10 mV at ss_hot, against 2.01 and 1.09 mV before (base_sample).
+   S1r at a tenth of S1 alone gained 5 dB (trial 1), since its channel then leaves vin. A wider NMOS lets the PMOS shrink for the same s1_change, which peaks at ss_cold near 0.85 V, where both channels are weak. Trial 2 was the best sine of all, but with each phase line loaded by three times the main switch's gates, p1's estimated load is 1.81 pF and phases.lead_max_ns was 2.08 ns at ss_hot against 2 ns. Trial 3 keeps p1's estimate at 1.29 pF and p1b's at 2.69 pF, and every phases row holds at the four corners (lead at most 1.89 ns at ss_hot, non-overlap at least 0.64 ns at ff_hot). Its switches rows hold at the four corners: s1_change 11.2 to 64.0 Ohm, S3's time constant at most 142 ps, and source_delay_change 605 to 978 ps against the stretch row's 33 ps. The step rows hold at tt and ss_hot (settling 54.0 and 60.4 ns, 68.3 ns at most over 20 seeds, tail 0.081 mV), and the sample bench gives 1.90 mV at tt and 1.10 mV at ss_hot, against 2.01 and 1.09 mV before (base_sample). sample_adc and step_adc at tt and ss_hot and sequence at tt and ss_cold hold as well (f_sample_adc, f_step_adc, f_sequence).
 
-   Two more ideas were tried outside the benches, on a deck of S1, S1r and both plates alone, which gave the sine bench's figure within 0.1 dB on the three trials above. pfet_01v8 at L = 0.15 holds about a fifth of the lvt device's channel charge for the same conductance, but it turns on only near 1 V. With NMOS lvt 100/0.3 and PMOS 200/0.15 the sine gave 55.4 dB at tt, while S1's resistance rose to 1.86 kOhm near 0.95 V at ss_cold, where the NMOS is already off and the PMOS not yet on. None of 36 such sizes, NMOS lvt or standard from 300 to 1000 um with PMOS from 200 to 800 um, met 70 Ohm at ss_cold. Equal channel areas of lvt devices (NMOS 700/0.15 and PMOS 300/0.35, S1r 20/0.15 and 10/0.35) gave 53.5 dB with s1_change 59.5 Ohm, the second and third harmonics then about equal: vin's capacitance rises by about 0.7 pF where both channels conduct and falls only slowly as the NMOS turns off.
+   Trial 3 was not kept, because the small S1r moves the model's agreement. The step at ss_hot settled in 60.4 ns against 45.0 ns before (base_step), 57.7 ns with trial 1's S1r (t1_step) and 57.6 ns with S1r at half of S1 (h_step), and 44.7 ns with S1r as large as S1 (trial 4). The likely cause is that a smaller S1r leaves less channel and junction charge on plate A' than S1 leaves on plate A, and the model, whose replica steps come from block simulations, does not follow it at every corner: model.settle_error_pct was 35.3% at ss_cold and 3.6% at ss_hot with trial 3, 21.8 and 23.3% with trial 1 (t1_model), against 9.6% at ss_cold before (base_model). With S1r as large as S1 (trial 4) the error at ss_cold was 10.8%, still over the 10% of model_settling, so S1 and S1r stay at the starting sizes.
 
-   A transmission gate therefore cannot reach 66 dB through 1 kOhm with s1_change at most 70 Ohm. Its channel capacitance on vin is that of every channel that conducts, and the lvt PMOS that s1_change needs at ss_cold turns on inside the input range. Trial 3's PMOS is 112 um2, 0.88 pF of gate at ff_hot. With both switches off, the junctions and overlaps of trial 3 change vin's load by only 5 fF over the range at tt (37 fF at the starting sizes, outside the benches), so the channels are the cause. The best sine bench figure was 50.3 dB (trial 2), and 48.7 dB with the phase lines' load kept. 53.5 dB outside the benches needed a 700 um NMOS, whose gates p1's driver is not sized for. The cure is a bootstrapped S1, whose gate follows vin so that its channel charge does not, drawn with small junctions, while S1r can stay a small transmission gate. sine_sfdr and source_delay_change stay unmet.
+   Two more ideas were tried outside the benches, on a deck of S1, S1r and both plates alone, which gave the sine bench's figure within 0.1 dB at the start and in trials 1 to 3. pfet_01v8 at L = 0.15 holds about a fifth of the lvt device's channel charge for the same conductance, but it turns on only near 1 V. With NMOS lvt 100/0.3 and PMOS 200/0.15 the sine gave 55.4 dB at tt, while S1's resistance rose to 1.86 kOhm near 0.95 V at ss_cold, where the NMOS is already off and the PMOS not yet on. None of 36 such sizes, NMOS lvt or standard from 300 to 1000 um with PMOS from 200 to 800 um, met 70 Ohm at ss_cold. Equal channel areas of lvt devices (NMOS 700/0.15 and PMOS 300/0.35, S1r 20/0.15 and 10/0.35) gave 53.5 dB with s1_change 59.5 Ohm, the second and third harmonics then about equal: vin's capacitance rises by about 0.7 pF where both channels conduct and falls only slowly as the NMOS turns off.
+
+   A transmission gate therefore cannot reach 66 dB through 1 kOhm with s1_change at most 70 Ohm. Its channel capacitance on vin is that of every channel that conducts, and the lvt PMOS that s1_change needs at ss_cold turns on inside the input range. Trial 3's PMOS is 112 um2, 0.88 pF of gate at ff_hot. With both switches off, the junctions and overlaps of trial 3 change vin's load by only 5 fF over the range at tt (37 fF at the starting sizes, outside the benches), so the channels are the cause. The best sine bench figure was 50.3 dB (trial 2), 48.7 dB with the phase lines' load kept, and 43.9 dB with S1r as large as S1, which the model's agreement at ss_cold still did not allow. 53.5 dB outside the benches needed a 700 um NMOS, whose gates p1's driver is not sized for. The cure is a bootstrapped S1, whose gate follows vin so that its channel charge does not, drawn with small junctions, and S1r built the same way at S1's size, since a smaller S1r moves the settling away from the model. sine_sfdr and source_delay_change stay unmet, at 40.69 dB and 2410 ps at tt.
 
 Layout of amp_core
 ------------------

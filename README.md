@@ -36,7 +36,7 @@ In track (clk high) S1 joins plate A to vin and S2 closes the amplifier in unity
 | port | direction | range | use |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one vss for the whole block |
-| vin | input | 0.5 to 1.3 V | monitor voltage; in track it carries Cs, the replica's 1 pF and the channels of S1 and S1r, 3.3 to 4.5 pF over the range and the corners, more toward 1.3 V, where the PMOS channels are on; 0.28 to 0.33 pF in hold |
+| vin | input | 0.5 to 1.3 V | monitor voltage; in track it carries Cs, the replica's 1 pF and the channels of S1 and S1r, 3.4 to 6.2 pF over the range and the corners, more at 1.3 V, where the PMOS channels are fully on; 0.45 to 0.55 pF in hold |
 | vref | input | 0.5 V | quiet reference from the ADC's low reference; track level and input common mode |
 | iref | input | 10 uA into the pin | reference current from a PMOS source on vdd; the pin sits one V_GS above vss, at least 0.88 V below vdd |
 | clk | input | CMOS, 5 MHz, 50% duty | high is track, low is hold |
@@ -106,7 +106,7 @@ The project's own rows, from the design review:
 
 The saturation row takes the core's devices (M1, M2, M1c, M3, M4, M3c, M4c, M5, M6, M6c, M7, M7c) by replicas of one unit each on copies of their node voltages, since the extracted core's devices cannot be read by name, and the bias devices by name, in hold with vout at 0.5 and at 1.3 V and for M5 also at the start of track. The device with the least margin is in parentheses. loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by name. The mismatch rows are drawn at tt and both slow corners, as the specification sets them.
 
-`signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 84 devices and 15 ports matched, and dc_gain extracted from 70.2 dB (ff_hot) to 89.9 dB against 66 dB. The core measures 36967 um2.
+`signoff run signoff/amp_core.toml` judges the drawn core alone: KLayout's DRC and Magic's DRC with no error, netgen LVS with 84 devices and 15 ports matched, and dc_gain extracted from 70.2 dB (ff_hot) to 89.9 dB against 66 dB. The core measures 37597 um2.
 
 Each planted fault is a patch applied to a copy. In track_hold.toml the p1a predriver wired to p1's source is caught by the phase lead row, and the PMOS master drawn at the tail's full size (the tail mirror ratio 1 in place of 5, every vbp branch at a fifth of its current) moves the model's parameters and is caught by the model's settling row. In amp_core.toml the tap strips' diffusion contacts left out of the layout script are caught by LVS.
 
