@@ -131,6 +131,9 @@ Model bench with the halved replica
 Netlists with overlapping labels
    A lab_pin placed on the same point as another pin joins both nets, and xschem then exits with status 10 while still writing a netlist. The Makefile stops on that status. It happened once while the leaves were resized (an output unit placed on a tail unit), and the netlist had joined out and tail.
 
+Track copies in the switches bench
+   The first switches deck with the track-state copies read the source's 1 kOhm from a .param, which the control block cannot see, and its delay figures came out empty. The operating point also diverged to NaN at 0.81 V at tt, with plate b and out of the plate copy on two sources joined by the closed S2 and abstol at 1 fA. Both plates now sit on one source, the capacitance loop runs with abstol and vntol ten times looser, and the deck stops when the delay from the loads and from the network's phase differ by more than 10% and 5 ps. On the starting sizes the two gave 2410 and 2409 ps at tt (base_switches_tt), with no failed operating point.
+
 Ground return split
 -------------------
 
