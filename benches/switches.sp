@@ -327,7 +327,7 @@ repeat 81
   let delay = $source_ohm * c_vin + r1 * c_plate
   let s1_delay = r1 * c_plate
 
-  * the same delay straight from the network, the copy's plate a behind rsource
+  * the same delay straight from the network, the copy's plate a behind the 1 kOhm source
   let direct = -cph((v(xsampler_track.a) - v(inn_track)) / (1 + $source_ohm * i(vtrack_meter) / v(vin_track))) / omega
   if delay lt $delay_low
     set delay_low = "$&delay"
