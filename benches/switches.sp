@@ -93,34 +93,9 @@ iplate 0 inn_amp dc 0 ac 1
 itest 0 probe dc 1u ac 1
 vprobe probe xsampler.a 0
 
-* track state on copies of their own, for the delay that the source and S1 give the sample.
-* vin is driven stiffly through an ammeter into a sampler and core in track, and a
-* second sampler has plate b and out held at the track level
-xreference_track iref_track vdd vss reference_source
-xbias_track iref_track en vbp_track vbnc_track vbpc_track vdd vss bias_mirror
-xcore_track vref inn_track out_track vin_track vbp_track vbnc_track vbpc_track p1_track p1b_track p1a_track p1ab_track p2_track p2b_track vdd vss amp_core
-xsampler_track vin_track inn_track out_track p1_track p1b_track p1a_track p1ab_track p2_track p2b_track vdd vss sampler
-xload_track out_track 0 adc_load
-vtrack_level track_level 0 dc 0.9 ac 1
-vtrack_meter track_level vin_track 0
-vp1_track p1_track 0 {vdd}
-vp1b_track p1b_track 0 0
-vp1a_track p1a_track 0 {vdd}
-vp1ab_track p1ab_track 0 0
-vp2_track p2_track 0 0
-vp2b_track p2b_track 0 {vdd}
-
-* plate b and out on one node: from two sources through the closed S2, the
-* operating point diverged at some levels
-xsampler_plate vin_plate plate_b plate_b p1_track p1b_track p1a_track p1ab_track p2_track p2b_track vdd vss sampler
-vplate_level vin_plate 0 0.9
-vplate_b plate_b 0 0.5
-iplate_track 0 xsampler_plate.a dc 0 ac 1
-
 .control
 set num_threads=1
 save v(vin) v(p1) v(p2) v(xsampler.a) i(vprobe) i(vinn) v(inn_amp) v(vout_amp) v(xcore.n1)
-save i(vtrack_meter) v(vin_track) v(xsampler_track.a) v(inn_track) v(out_track) v(xsampler_plate.a)
 
 * s1 alone
 alterparam s1on=1
@@ -268,41 +243,15 @@ alter rout_tie = 1e-3
 
 * plate capacitances in hold at each level of the s3 sweep, from 1 A at 1 MHz
 * c_a is plate a to ac ground without cs, c_b plate b of the amplifier without cs
-
-* relax abstol and vntol tenfold for these operating points, which diverge at some
-* levels with the track copies present; the capacitances come from ac
-option abstol=1e-14 vntol=1e-9
 set count = 0
 set tau_text = 0
 set light_text = 0
 set c_a_text = 0
-set delay_low = 1
-set delay_high = 0
-set delay_low_at = none
-set delay_high_at = none
-set direct_low = 1
-set direct_high = 0
-set s1_delay_low = 1
-set s1_delay_high = 0
-set vin_track_low = 1e6
-set vin_track_high = 0
-set plate_low = 1e6
-set plate_high = 0
-
-* the benches' 1 kOhm source
-set source_ohm = 1000
 repeat 81
   let level = 0.5 + 0.01 * $count
   set level_text = "$&level"
   alter vsig dc = $level_text
-  alter vtrack_level dc = $level_text
-  alter vplate_level dc = $level_text
   op
-  let out_track_level = v(out_track)
-  if abs(out_track_level - 0.5) > 0.1
-    echo error: switches: the track copy's vout at $&out_track_level V, not at the track level, at $level_text V
-    quit 1
-  end
   ac lin 1 1e6 1e6
   let omega = 2 * pi * 1e6
   let c_s = imag(i(vinn) / v(xsampler.a)) / omega
@@ -329,55 +278,6 @@ repeat 81
   end
   set c_b_text = "$&c_b"
   set c_s_text = "$&c_s"
-
-  * vin's whole track load, and plate a's load through S1 with plate b held
-  let c_vin = imag(i(vtrack_meter)) / omega
-  let c_plate = imag(1 / v(xsampler_plate.a)) / omega
-  let track_valid = (c_vin gt 0.5p) and (c_vin lt 20p) and (c_plate gt 0.5p) and (c_plate lt 5p)
-  if track_valid eq 0
-    echo "error: switches: track load of vin or plate a out of range at $level_text V"
-    quit 1
-  end
-  let r1 = {$s1_plot}.ron[$count]
-  let delay = $source_ohm * c_vin + r1 * c_plate
-  let s1_delay = r1 * c_plate
-
-  * the same delay straight from the network, the copy's plate a behind the 1 kOhm source
-  let direct = -cph((v(xsampler_track.a) - v(inn_track)) / (1 + $source_ohm * i(vtrack_meter) / v(vin_track))) / omega
-  if delay lt $delay_low
-    set delay_low = "$&delay"
-    set delay_low_at = $level_text
-  end
-  if delay gt $delay_high
-    set delay_high = "$&delay"
-    set delay_high_at = $level_text
-  end
-  if direct lt $direct_low
-    set direct_low = "$&direct"
-  end
-  if direct gt $direct_high
-    set direct_high = "$&direct"
-  end
-  if s1_delay lt $s1_delay_low
-    set s1_delay_low = "$&s1_delay"
-  end
-  if s1_delay gt $s1_delay_high
-    set s1_delay_high = "$&s1_delay"
-  end
-  let c_vin_pf = 1e12 * c_vin
-  let c_plate_ff = 1e15 * c_plate
-  if c_vin_pf lt $vin_track_low
-    set vin_track_low = "$&c_vin_pf"
-  end
-  if c_vin_pf gt $vin_track_high
-    set vin_track_high = "$&c_vin_pf"
-  end
-  if c_plate_ff lt $plate_low
-    set plate_low = "$&c_plate_ff"
-  end
-  if c_plate_ff gt $plate_high
-    set plate_high = "$&c_plate_ff"
-  end
   let next = $count + 1
   set count = "$&next"
 end
@@ -445,29 +345,6 @@ echo c_a_ff = $&c_a_ff
 echo c_b_ff = $&c_b_ff
 echo s3_tau_ps = $&s3_tau_ps
 echo s3_tau_light_pair_ps = $&s3_tau_light_pair_ps
-
-echo vin_track_min_pf = $vin_track_low
-echo vin_track_max_pf = $vin_track_high
-echo plate_track_min_ff = $plate_low
-echo plate_track_max_ff = $plate_high
-let source_delay_min_ps = 1e12 * $delay_low
-let source_delay_max_ps = 1e12 * $delay_high
-let source_delay_change_ps = 1e12 * ($delay_high - $delay_low)
-let s1_delay_change_ps = 1e12 * ($s1_delay_high - $s1_delay_low)
-let direct_delay_change_ps = 1e12 * ($direct_high - $direct_low)
-
-* the two ways must agree, or a load is missing from one of them
-if abs(source_delay_change_ps - direct_delay_change_ps) > 0.1 * source_delay_change_ps + 5
-  echo error: switches: the delay from the loads and the network's phase differ
-  quit 1
-end
-echo source_delay_min_ps = $&source_delay_min_ps
-echo source_delay_min_at_v = $delay_low_at
-echo source_delay_max_ps = $&source_delay_max_ps
-echo source_delay_max_at_v = $delay_high_at
-echo s1_delay_change_ps = $&s1_delay_change_ps
-echo direct_delay_change_ps = $&direct_delay_change_ps
-echo source_delay_change_ps = $&source_delay_change_ps
 .endc
 
 .end

@@ -134,8 +134,8 @@ Lag tests of vin's load
 Netlists with overlapping labels
    A lab_pin placed on the same point as another pin joins both nets, and xschem then exits with status 10 while still writing a netlist. The Makefile stops on that status. It happened once while the leaves were resized (an output unit placed on a tail unit), and the netlist had joined out and tail.
 
-Track copies in the switches bench
-   The first switches deck with the track-state copies read the source's 1 kOhm from a .param, which the control block cannot see, and its delay figures came out empty. The operating point also diverged to NaN at 0.81 V at tt, with plate b and out of the plate copy on two sources joined by the closed S2 and abstol at 1 fA. Both plates now sit on one source, the capacitance loop runs with abstol and vntol ten times looser, and the deck stops when the delay from the loads and from the network's phase differ by more than 10% and 5 ps. On the starting sizes the two gave 2410 and 2409 ps at tt (base_switches_tt), with no failed operating point.
+Track copies for the source delay
+   The first deck for the source delay put the track-state copies into the switches bench. It read the source's 1 kOhm from a .param, which the control block cannot see, and its delay figures came out empty. Its operating point also diverged to NaN at 0.81 V at tt, with plate b and out of the plate copy on two sources joined by the closed S2, and the whole circuit's copy made the switches bench's 81-level loop take about 8 minutes a corner. The copies now form the source_delay bench of their own, 33 levels, with plate b and out of the plate copy on one source and S1's resistance read from plate A's admittance. It stops when the delay from the loads and from the network's phase differ by more than 10% and 5 ps. On the starting sizes the two gave 2410 and 2409 ps at tt, in 38 s (``signoff sim signoff/track_hold.toml source_delay --corner tt``), with no failed operating point at any corner.
 
 Ground return split
 -------------------
@@ -310,9 +310,9 @@ ADC's switch on vout
    The step and sample decks with the ADC's switch (step_adc, sample_adc) miss in this revision for the same doublet: step_adc.settle_ns 116.4 ns at ss_hot, sample_adc.held_error_mv 10.4 mV at tt and 14.1 mV at ss_hot, worst on the 0.5 V sample after a 1.3 V hold. The capacitance of the switch itself sits on vout and is not matched at c, so the overshoot grows with the switch: in the trial with ideal Rd and Rz, a 60/120 transmission gate gave 2.13% and a 180/360 gate 5.17%, against 0.73% with no switch. The bench switch is therefore 20/40 (about 0.2 kOhm at tt), which in that trial gave 52.9 ns and 1.26% at tt, 63.5 ns and 1.23% at ss_hot, and held errors of 1.95 mV at tt and 1.68 mV at ss_hot.
 
 S1 sized for the source
-   Through the benches' 1 kOhm source, vin's own track load distorts the sine before S1 samples it. With S1 and S1r both at NMOS lvt 100/0.15 and PMOS lvt 400/0.35, vin carried 3.45 pF at 0.5 V and 5.84 pF at 1.3 V at tt, mostly the two PMOS channels (140 um2 each) turning on between 0.5 and 0.9 V. The sine bench gave 40.69 dB, second harmonic largest, and the switches bench a source_delay_change_ps of 2410 ps, against 2409 ps read from the network's own phase. A delay that changes linearly by that much over the range gives a second harmonic of w dtau / 4, 40.8 dB, so the figure predicts the sine bench. 66 dB needs about 130 ps of change for a linear shape, and at most 33 ps for any shape, which is the source_delay_change row.
+   Through the benches' 1 kOhm source, vin's own track load distorts the sine before S1 samples it. With S1 and S1r both at NMOS lvt 100/0.15 and PMOS lvt 400/0.35, vin carried 3.45 pF at 0.5 V and 5.84 pF at 1.3 V at tt, mostly the two PMOS channels (140 um2 each) turning on between 0.5 and 0.9 V. The sine bench gave 40.69 dB, second harmonic largest, and the source_delay bench a source_delay_change_ps of 2410 ps, against 2409 ps read from the network's own phase. A delay that changes linearly by that much over the range gives a second harmonic of w dtau / 4, 40.8 dB, so the figure predicts the sine bench. 66 dB needs about 130 ps of change for a linear shape, and at most 33 ps for any shape, which is the source_delay_change row.
 
-   Each trial below is ``signoff sim signoff/track_hold.toml sine --corner tt`` and ``signoff sim signoff/track_hold.toml switches`` at tt and ss_cold, where s1_change is largest, on the schematic of the sampler and amp_core extracted. The run folders are named in the last column.
+   Each trial below is ``signoff sim signoff/track_hold.toml sine --corner tt`` and ``signoff sim signoff/track_hold.toml switches`` at tt and ss_cold, where s1_change is largest, the delay then from track copies in the switches bench, which now form the source_delay bench, on the schematic of the sampler and amp_core extracted. The run folders are named in the last column.
 
    .. list-table::
       :header-rows: 1
