@@ -237,10 +237,8 @@ because ngspice has no periodic noise analysis (see Noise below).
      -
      - extracted core
 
-The model's figures and the two SFDR rows at 2.42 MHz come from ``signoff sim
-signoff/track_hold.toml model`` at each corner and from ``make sfdr``, on this revision, not yet
-from a whole run. Both SFDR rows are stretch rows and gate nothing; through 1 kOhm the input's
-own load sets them (see Input through the source).
+Both SFDR rows are stretch rows and gate nothing. Through 1 kOhm the input's own load sets
+them (see Input through the source).
 
 The first-stage gain A1, a row of the design review, is 43.6, 52.2, 40.3 and 32.8 dB against
 46 dB. The open rows, ground rejection, noise and A1, are listed with their attempts in the
@@ -253,7 +251,7 @@ In track vin carries Cs, the replica's plates and the channels and junctions of 
 PMOS channels turn off toward 0.5 V, so this load rises with vin, and a source resistance turns
 its charge into distortion of vin before the sample is taken. The spur is the second harmonic
 at every source and corner below. The figures are from one run of ``make sfdr`` at 082d193
-(build/sfdr/results.txt), whole circuit with amp_core extracted: the sine bench, a coherent
+(build/sfdr/results.txt), whose circuit this revision keeps, whole circuit with amp_core extracted: the sine bench, a coherent
 2.42 MHz sine of 0.5 to 1.3 V (31 cycles in 64 samples), each held sample read 5 ns before the
 end of its hold, and the vin_load bench, a 1 MHz AC run with vin driven stiffly.
 
@@ -339,6 +337,13 @@ In hold vin carries 0.45 to 0.55 pF, the open switches' junctions and overlaps, 
 with vin. At tt the SFDR rises about 19 dB for each decade less of source resistance, and at
 100 Ohm it is still 6 dB short of the stretch figure of 66 dB.
 
+The source_delay bench of the whole run prints the change of (R_source + R_on)·C over 0.5 to
+1.3 V through 1 kOhm, C being vin's whole track load and R_on·C plate A's through S1: 2410 ps at
+tt and 1525 to 2553 ps over the corners. 66 dB at 2.42 MHz allows at most 33 ps whatever the
+change's shape. Transmission gates that keep S1's resistance change within 70 Ohm reached about
+50 dB through 1 kOhm in trials, and a bootstrapped S1 is the cure (design failures, S1 sized for
+the source).
+
 Noise
 -----
 
@@ -404,8 +409,8 @@ the checkout in its title.
 .. figure:: plots/model_spectrum.png
 
    Spectrum of the model's held samples for a 0.4 V sine about 0.9 V at 2.490 MHz (255 cycles in
-   512 samples), with the ADC's switch acting, at tt, from the last whole run, in which the model
-   did not yet carry vin's load (84.0 dB).
+   512 samples), through the 1 kOhm source with vin's own load and with the ADC's switch acting,
+   at tt (40.5 dB). The second harmonic from vin's load through the source is the spur.
 
 .. figure:: amp_core_layout.png
 

@@ -184,7 +184,7 @@ The landed IP, with amp_core drawn, the model and the datasheet in place, was re
      - tt, a 2.34 MHz sine through the 1 kOhm source: 38.2 dB SFDR on the transistors against 83.8 dB on the model, which puts no capacitance on vin. vin carries Cs, the replica and the channels of S1 and S1r, not the 2 pF of the port table.
      - misleads the datasheet, risks the SFDR row
      - vin's load stated over its range. The model's vin node carries vin's load in track and in hold from a block simulation, and the bench model_sine runs the sine bench's record on the transistors at tt beside the model (own row sine_agreement). S1 and S1r sized for the source were tried and not kept (see the design failures, S1 sized for the source); a bootstrapped S1 is the cure named there.
-     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold. model_sine.sine_agreement_db 0.04 dB at tt, met. sine.sfdr_db 40.69 dB at tt through 1 kOhm against the 66 dB of the stretch row sine_sfdr, and SFDR against the source resistance in the datasheet (``make sfdr``). Open for the input switch.
+     - vin_load bench (printed, no row, run as ``signoff sim signoff/track_hold.toml vin_load`` at the four corners, amp_core extracted): 3.4 to 6.2 pF in track and 0.45 to 0.55 pF in hold. model_sine.sine_agreement_db 0.04 dB at tt, met. sine.sfdr_db 40.69 dB at tt through 1 kOhm against the 66 dB of the stretch row sine_sfdr, both from the whole run on this revision, and SFDR against the source resistance in the datasheet (``make sfdr``). Open for the input switch, listed in signoff/pending.
    * - R26
      - tt, 85 C: the only trial under 200 uV needed Rd at about 0.25 kOhm, which makes the amplifier the Miller amplifier with a nulling resistor that the specification rejects.
      - blocks noise with the technique kept
@@ -193,8 +193,8 @@ The landed IP, with amp_core drawn, the model and the datasheet in place, was re
    * - R27
      - ff_hot, hold, 20 mV at 100 kHz on vss: the pair's output conductance and the body effect of the well on vdd give terms of opposite sign that spread over the corners, and plate B's coupling sets a floor.
      - blocks ground rejection
-     - One bounded attempt with a tail-following well and cascode-gate bias, and plate B's coupling held to 0.5% of Cs. Not built on this revision.
-     - ground.rejection_db: 27.2, 24.9, 40.2 and 41.3 dB (tt, ss_cold, ss_hot, ff_hot). The extracted core puts 8.2 fF from inn to vdd, vss and d2, about 0.8% of Cs. Pending.
+     - The bounded attempt was built as the fourth ground attempt: the pair in a well of its own, DC from vdd through a PMOS chain on vbp, divided at 100 kHz between vdd and the quiet inp, and the shield under plate B tied to inp. It reached 28.3 dB at worst and was not kept, since it took most of the settling tail's margin at ss_hot. A cascode gate on M1c that follows the tail made the row worse without M2c, which has no room (R29). Plate B's coupling to nets that move with vss stayed at 1.1% of Cs, and removing it in copies of the deck left the worst corner at 28.5 dB.
+     - ground bench at the four corners, on the schematic and extracted, and the split of its terms on copies of the extracted deck, in the design failures (ground rejection, fourth attempt); tools/coupling.tcl prints plate B's extracted coupling. ground.rejection_db of the whole run on this revision: 27.2, 24.9, 40.2 and 41.3 dB (tt, ss_cold, ss_hot, ff_hot). Pending after four attempts.
    * - R28
      - The estimate added kT/(beta Cs) to the track noise at vout, which already holds S2's noise and the amplifier's on plate B, so the figure could be pessimistic or optimistic.
      - risks the noise figure either way
@@ -218,8 +218,8 @@ The plan's section on changes after the drawn core was read once more for faults
    * - R29
      - ff_hot: a well tied to the tail drops the tail by 0.18 V, and M3 and M4 at L = 2 raise d2, so M1 and a new M2c triode and the DC gain nears 62 dB.
      - blocks dc_gain at ff_hot and the ground attempt
-     - The well's DC stays on vdd, following the tail only through a capacitor, and M2c only if an ff_hot operating point shows the room. Part of the ground attempt, not built on this revision.
-     - gain.gain_db with M3 and M4 at L = 2: 69.4 dB at ff_hot (70.2 dB for amp_core alone, extracted), met; 65.0 dB at the crossing ff_hot_low, listed as crossing_dc_gain. The well and M2c are open with R27.
+     - The well's DC stays on vdd, following the tail only through a capacitor, and M2c only if an ff_hot operating point shows the room. The fourth ground attempt kept the well within 0.41 mV of vdd in hold with its corner at 3.8 to 8.4 kHz, and was not kept for its settling tail (R27). M2c was left out, because the room for it is short at ss_hot and ff_hot.
+     - gain.gain_db with M3 and M4 at L = 2: 69.4 dB at ff_hot (70.2 dB for amp_core alone, extracted), met; 65.0 dB at the crossing ff_hot_low, listed as crossing_dc_gain. The switches bench prints the room for a cascode on each pair drain beyond both saturation voltages and 0.1 V, cascode_room_n1_mv and cascode_room_d2_mv: 120.3 and 63.4 mV at tt, 286.1 and 255.9 mV at ss_cold, 52.5 and -10.3 mV at ss_hot, -35.6 and -113.1 mV at ff_hot, from the whole run on this revision. Met for dc_gain.
    * - R30
      - Hold edge: vbpc is kicked by about 45 mV, and a filter slow enough to cut noise in the loop's band brings the settling tail back; 3 pF more on vout deepens plate A's drop.
      - blocks settling_tail, risks settling
@@ -239,4 +239,4 @@ The plan's section on changes after the drawn core was read once more for faults
      - Replacing the met row s1_change by a row on (R_source + R_on) C would let S1 shrink fourfold, and a model that sees vin's load cannot keep model.sfdr_db at 84 dB.
      - would ease a gate
      - s1_change stays gated beside any new row; the model's SFDR through the source may print below the stretch figure.
-     - switches.s1_change_ohm 4.3 to 61.8 Ohm, still gated, beside the stretch row source_delay_change at 1525 to 2553 ps against 33 ps. With the model's vin node, model.sfdr_db through 1 kOhm prints 40.5, 36.8, 41.3 and 47.7 dB (tt, ss_cold, ss_hot, ff_hot), a stretch row that gates nothing.
+     - switches.s1_change_ohm 4.3 to 61.8 Ohm, still gated, beside the stretch row source_delay_change, source_delay.source_delay_change_ps at 1525 to 2553 ps against 33 ps. With the model's vin node, model.sfdr_db through 1 kOhm prints 40.5, 36.8, 41.3 and 47.7 dB (tt, ss_cold, ss_hot, ff_hot), a stretch row that gates nothing. All from the whole run on this revision.

@@ -142,9 +142,8 @@ two to three minutes a corner, and model_sine about four.
 Results
 -------
 
-From ``signoff sim signoff/track_hold.toml model`` at each corner and ``signoff sim
-signoff/track_hold.toml model_sine --corner tt`` on this revision, with amp_core extracted (the
-settling figures are those of the last whole run to three digits):
+From the whole run on this revision, the model bench at each corner and model_sine at tt, with
+amp_core extracted:
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,7 @@ Every figure below comes from the whole run of `signoff run signoff/track_hold.t
 
 The model rows come from the model bench: block simulations on the extracted core and the schematics set the real-number model's parameters at each corner, the step bench's deck runs on the transistors beside it, and the model runs the same step (51.6, 36.3, 46.0 and 49.8 ns against 51.7, 40.1, 45.0 and 49.3 ns) and a 0.4 V sine at 2.490 MHz through the 1 kOhm source and the ADC's switch.
 
-The model's vin node now carries vin's own load from a block simulation, so model.sfdr_db through the benches' 1 kOhm source prints below the stretch figure of 66 dB at every corner, where it gave 84.0, 68.3, 77.3 and 91.9 dB while vin had no load. The row is a stretch row and gates nothing, as the design review (R33) accepts; what limits it is the input's nonlinear charge through the source, not the amplifier, and the datasheet gives SFDR against the source resistance. The two model rows are from `signoff sim signoff/track_hold.toml model` at each corner on this revision, not yet from a whole run; model settling printed 0.25, 9.62, 2.24 and 1.08%, as in the last whole run. [doc/model.rst](doc/model.rst) describes the model and its long records, and [doc/datasheet.rst](doc/datasheet.rst) is the datasheet.
+The model's vin node now carries vin's own load from a block simulation, so model.sfdr_db through the benches' 1 kOhm source prints below the stretch figure of 66 dB at every corner, where it gave 84.0, 68.3, 77.3 and 91.9 dB while vin had no load. The row is a stretch row and gates nothing, as the design review (R33) accepts; what limits it is the input's nonlinear charge through the source, not the amplifier, and the datasheet gives SFDR against the source resistance. [doc/model.rst](doc/model.rst) describes the model and its long records, and [doc/datasheet.rst](doc/datasheet.rst) is the datasheet.
 
 The noise figure keeps the form in which the charge frozen on plate B when p1a falls, v(A) - v(B)/beta, is taken from .noise in track, because the older form (sampled kT/(beta Cs) added to the track noise at vout) counts S2's noise twice. The noise bench prints both: at tt the kept form gives 193.5 uV and the older one 212.6 uV. The datasheet's noise section gives the derivation.
 
@@ -103,12 +103,13 @@ The project's own rows, from the design review:
 | model's settling | model.settle_ns | at most 80 ns | 51.6 | 36.3 | 46.0 | 49.8 | met |
 | sine SFDR on the transistors (stretch) | sine.sfdr_db | at least 66 dB | 40.69 | | | | missed, gates nothing |
 | model's SFDR against the transistors | model_sine.sine_agreement_db | at most 3 dB | 0.04 | | | | met |
+| change of (R_source + R_on) C over vin's range (stretch) | source_delay.source_delay_change_ps | at most 33 ps | 2410 | 2553 | 2306 | 1525 | missed, gates nothing |
 | p1a lead | phases.lead_min_ns | 0.3 to 2 ns | 1.01 | 1.23 | 1.58 | 0.85 | met |
 | non-overlap, p1 to p2 | phases.nonoverlap_fall_min_ns | 0.5 to 3 ns | 1.09 | 1.57 | 1.62 | 0.89 | met |
 | non-overlap, p2 to p1 | phases.nonoverlap_rise_min_ns | at least 0.5 ns | 1.06 | 1.48 | 1.61 | 0.87 | met |
 | clk fall to p2 | phases.delay_max_ns | at most 5 ns | 2.72 | 3.73 | 4.10 | 2.22 | met |
 
-The two sine rows run at tt alone and are not yet from a whole run: sine.sfdr_db is from `make sfdr` and model_sine.sine_agreement_db from `signoff sim signoff/track_hold.toml model_sine --corner tt`, both on this revision. On that record the model's held samples lie within 0.65 mV of the transistors' and its second harmonic within 0.5 degrees of theirs.
+The two sine rows run at tt alone, where the model's agreement is judged. On the sine bench's record the model's held samples lie within 0.65 mV of the transistors' and its second harmonic within 0.5 degrees of theirs.
 
 The saturation row takes the core's devices (M1, M2, M1c, M3, M4, M3c, M4c, M5, M6, M6c, M7, M7c) by replicas of one unit each on copies of their node voltages, since the extracted core's devices cannot be read by name, and the bias devices by name, in hold with vout at 0.5 and at 1.3 V and for M5 also at the start of track. The device with the least margin is in parentheses. loop_ends runs on the core's schematic leaves, because it alters Rd and Rz by name. The mismatch rows are drawn at tt and both slow corners, as the specification sets them.
 
@@ -128,7 +129,7 @@ Every row that is not met stands in signoff/pending with its worst figure and th
 | noise | 204.5 uV at ff_hot, 85 C | at most 200 uV | the second stages give about half the noise power; N = 1 with Cc equal to the whole 5 pF load cut the estimate from 292.2 uV, and the bound at the settling these sizes keep is about 208 uV |
 | first_stage_gain | 32.8 dB at ff_hot, 40.3 dB at ss_hot, 43.6 dB at tt | at least 46 dB | M1 and M1c share the room between the tail and n1, and the second noise attempt lifted n1 and d2 |
 
-signoff/pending also lists four items of the project's own, from `make crossings` outside CI: the settling tail at fs and ff_hot_low, the first-stage gain at five crossings, the DC gain at ff_hot_low (65.0 dB) and the saturation of M1 at fs and MNS at sf.
+signoff/pending also lists four items of the project's own, from `make crossings` outside CI: the settling tail at fs and ff_hot_low, the first-stage gain at five crossings, the DC gain at ff_hot_low (65.0 dB) and the saturation of M1 at fs and MNS at sf. It also lists the three stretch rows that the input's own load leaves unmet through the 1 kOhm source, sfdr, sine_sfdr and source_delay_change, which gate nothing. Transmission gates sized for the source reached about 50 dB in trials, and a bootstrapped S1 is the cure named in the design failures (S1 sized for the source).
 
 ## Running it
 
