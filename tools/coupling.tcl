@@ -1,14 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
-# a spice value with its scale suffix, in farads
-proc spice_value {text} {
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> number suffix]} {
-        return ""
-    }
-    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
-    return [expr {$number * $scale}]
-}
-
 # logical lines: continuations joined, comments and blank lines dropped
 proc spice_lines {path} {
     set lines {}
@@ -64,15 +55,13 @@ proc coupling {arguments} {
             error "$path line $number: capacitor without two nodes and a value: $line"
         }
         lassign $fields name first second text
-        set value [spice_value $text]
-        if {$value eq ""} {
+        if {[catch {waveform::spice_number $text} value]} {
             error "$path line $number: cannot read the value '$text' of $name"
         }
         set multiplier 1.0
         foreach parameter [lrange $fields 4 end] {
             if {[regexp {^m=(.+)$} $parameter -> count]} {
-                set multiplier [spice_value $count]
-                if {$multiplier eq ""} {
+                if {[catch {waveform::spice_number $count} multiplier]} {
                     error "$path line $number: cannot read the multiplier '$count' of $name"
                 }
             }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -199,17 +201,12 @@ proc post_options {toml bench tool} {
     return [lreplace $options $index $index+1]
 }
 
-# a SPICE number with its scale suffix
+# a SPICE number with its scale suffix, failing as the bench fails
 proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> value suffix]
-            || ![string is double -strict $value]} {
-        fail "'$text' is not a SPICE number"
+    if {[catch {waveform::spice_number $text} value]} {
+        fail $value
     }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return [expr {double($value)}]
+    return $value
 }
 
 # the sine bench's stimulus as plusargs of the model's sine mode, read from its deck and post

@@ -50,6 +50,18 @@ proc waveform::number {options name} {
     return [expr {double($value)}]
 }
 
+# a SPICE number with its scale suffix, milli apart from mega
+proc waveform::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> value suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {double($value)}]
+}
+
 # reading
 
 proc waveform::slurp {path} {
