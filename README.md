@@ -143,7 +143,7 @@ Run the unit tests of the measurement scripts:
 
     make test
 
-`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make sfdr` runs the sine bench at tt through 1 kOhm, 300 and 100 Ohm and at ss_cold and ss_hot through 1 kOhm, and the vin_load bench at the four corners, outside CI, and writes their table to build/sfdr/results.txt (about 9 minutes with two simulations at a time; see the datasheet, input through the source). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone of dd5ddcc with an empty HOME on 8 cores, .ci/run took 17 min 57 s in all, of which the benches of signoff/track_hold.toml took 696 s and its planted faults 204 s. Its longest single jobs in the whole run of `make sim` at 0402a81, whose benches and circuit dd5ddcc keeps, were model_sine at tt (271 s), the model bench at ff_hot (196 s) and the sine bench (160 s). .ci/run prints signoff/pending at the end, the list of what is still open.
+`signoff sim signoff/track_hold.toml BENCH --corner tt` runs one bench at one corner while designing. `make layout` builds build/layout/amp_core.gds alone. `make model` runs the model bench at the four corners and then the model's long records, outside CI (see doc/model.rst). `make sfdr` runs the sine bench at tt through 1 kOhm, 300 and 100 Ohm and at ss_cold and ss_hot through 1 kOhm, and the vin_load bench at the four corners, outside CI, and writes their table to build/sfdr/results.txt (about 9 minutes with two simulations at a time; see the datasheet, input through the source). `make plots` draws the datasheet's plots into doc/plots from the last `make sim`. `make crossings` runs each block's shortest bench at the crossing corners of crossings/track_hold.toml, outside CI, and prints their table (see doc/crossings.rst). .ci/run installs what is missing, builds every netlist, runs the tests and then the whole sign-off. On a clean clone of 04bfdff with an empty HOME on 8 cores, .ci/run took 18 min 56 s in all, of which the benches of signoff/track_hold.toml took 727 s and its planted faults 228 s. Its longest single jobs in the whole run of `make sim` at 0402a81, whose benches and circuit 04bfdff keeps, were model_sine at tt (271 s), the model bench at ff_hot (196 s) and the sine bench (160 s). .ci/run prints signoff/pending at the end, the list of what is still open.
 
 ## Contents
 
