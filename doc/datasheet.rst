@@ -55,7 +55,14 @@ Pins
      - drives the ADC's 2 pF capacitor, valid from the hold started by the second falling clk edge after en rises
 
 The ADC's capacitor may leave vout to convert, but it must rejoin vout in track, precharged to
-vref, before clk falls.
+vref, before clk falls. The figures with the ADC's switch hold for the switch of the step_adc and
+sample_adc benches: an lvt transmission gate of NMOS 20/0.15 um and PMOS 40/0.35 um, each gate
+driven by a kit inv_2 and inv_8 in series, which leaves vout 1 ns after clk rises and rejoins it
+25 ns before clk falls. A weaker switch lengthens the settling. Its resistance in series with the
+2 pF moves the load that vout sees away from the one that Cc and Cl track, and the doublet's tail
+then sets the settling, so an lvt gate of an eighth of that width (NMOS 2.5/0.15 um, PMOS
+5/0.35 um) misses 80 ns at ss_hot, though plain RC sizing would accept it for an 80 ns window.
+The benches run only the switch named here.
 
 vin's load comes from the vin_load bench, a 1 MHz AC run at nine levels of vin, run as
 ``signoff sim signoff/track_hold.toml vin_load`` at the four corners with amp_core extracted. The
@@ -138,14 +145,14 @@ because ngspice has no periodic noise analysis (see Noise below).
      - 70.9
      - 71.0
      - extracted core
-   * - DC gain, dB
+   * - DC gain, vout at 0.9 V, dB
      - at least 66
      - 80.3
      - 89.0
      - 76.5
      - 69.4
      - extracted core
-   * - ground rejection at 100 kHz, dB
+   * - ground rejection at 100 kHz, vdd moving with vss, dB
      - at least 35
      - 27.2
      - 24.9
@@ -173,14 +180,14 @@ because ngspice has no periodic noise analysis (see Noise below).
      -
      -
      - extracted core
-   * - held error with the ADC's switch, mV
+   * - held error with the ADC's switch (see Pins), mV
      - at most 4
      - 1.94
      - 1.27
      - 0.70
      - 2.45
      - extracted core
-   * - settling with the ADC's switch, ns
+   * - settling with the ADC's switch (see Pins), ns
      - at most 80
      - 57.4
      - 56.7
@@ -236,6 +243,10 @@ because ngspice has no periodic noise analysis (see Noise below).
      -
      -
      - extracted core
+
+The ground bench moves vdd's source with vss, so the supply across the IP stays constant and
+only its reference to vin, vref and vout moves. With vss alone moving and vdd held, the row also
+misses at ss_hot and ff_hot.
 
 Both SFDR rows are stretch rows and gate nothing. Through 1 kOhm the input's own load sets
 them (see Input through the source).

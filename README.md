@@ -45,7 +45,7 @@ In track (clk high) S1 joins plate A to vin and S2 closes the amplifier in unity
 
 vin's load is printed by the vin_load bench, a 1 MHz AC run with vin driven stiffly through an ammeter at nine levels, and the figures above are from `signoff sim signoff/track_hold.toml vin_load` at the four corners on this revision, amp_core extracted. The bench has no row, so the whole run does not run it.
 
-The ADC's sampling capacitor may leave vout to convert, but only to come back in track: it must reconnect before clk falls, precharged to vref. A jump on vout that does not reach c decays with the doublet time constant, not with the loop, so a capacitor that rejoins vout in hold at its old value spoils that sample. The step_adc and sample_adc benches drive the load through such a switch.
+The ADC's sampling capacitor may leave vout to convert, but only to come back in track: it must reconnect before clk falls, precharged to vref. A jump on vout that does not reach c decays with the doublet time constant, not with the loop, so a capacitor that rejoins vout in hold at its old value spoils that sample. The step_adc and sample_adc benches drive the load through such a switch, and the rows with the ADC's switch hold for it alone: an lvt transmission gate of NMOS 20/0.15 um and PMOS 40/0.35 um, each gate driven by a kit inv_2 and inv_8 in series, which leaves vout 1 ns after clk rises and rejoins it 25 ns before clk falls. A weaker switch lengthens the settling, because its resistance in series with the 2 pF moves the load that vout sees away from the one that Cc and Cl track, and the doublet's tail then sets the settling. An lvt gate of an eighth of that width (NMOS 2.5/0.15 um, PMOS 5/0.35 um) misses 80 ns at ss_hot, though plain RC sizing would accept it for an 80 ns window. The benches run only the switch named here.
 
 ## Results
 
@@ -59,8 +59,8 @@ Every figure below comes from the whole run of `signoff run signoff/track_hold.t
 | overshoot under mismatch | step.overshoot_pct, 20 seeds | at most 2% | 0.457 | 0.104 | 0.151 | not drawn | met |
 | hold phase margin | loop.pm_hold_deg | at least 70 deg | 79.3 | 81.1 | 81.3 | 77.6 | met |
 | track phase margin | loop.pm_track_deg | at least 60 deg | 71.5 | 71.7 | 70.9 | 71.0 | met |
-| DC gain | gain.gain_db | at least 66 dB | 80.3 | 89.0 | 76.5 | 69.4 | met |
-| ground rejection | ground.rejection_db | at least 35 dB | 27.2 | 24.9 | 40.2 | 41.3 | missed at tt and ss_cold |
+| DC gain, vout at 0.9 V | gain.gain_db | at least 66 dB | 80.3 | 89.0 | 76.5 | 69.4 | met |
+| ground rejection, vdd moving with vss | ground.rejection_db | at least 35 dB | 27.2 | 24.9 | 40.2 | 41.3 | missed at tt and ss_cold, and at ss_hot and ff_hot with vdd held |
 | noise at 85 C | noise.out_noise_uv | at most 200 uV | 193.5 | 181.8 | 181.8 | 204.5 | missed at ff_hot |
 | power | power.supply_mw | at most 2.5 mW | 1.91 | | | | met |
 | function | sample.held_error_mv | at most 4 mV | 2.01 | 1.52 | 1.09 | 2.50 | met |
@@ -96,9 +96,9 @@ The project's own rows, from the design review:
 | hold PM, Rz at 0.7/gm6c | loop_ends.pm_hold_rz_low_deg | at least 75 deg | 77.9 | 79.5 | 79.7 | 76.5 | met |
 | hold PM, Rz at 1.3/gm6c | loop_ends.pm_hold_rz_high_deg | at least 75 deg | 80.6 | 81.5 | 82.5 | 79.8 | met |
 | track PM, ADC's capacitor away | loop.pm_track_unloaded_deg | at least 60 deg | 75.3 | 73.7 | 75.4 | 76.9 | met |
-| settling, ADC's switch on vout | step_adc.settle_ns | at most 80 ns | 57.4 | 56.7 | 67.1 | 53.3 | met |
-| overshoot, ADC's switch on vout | step_adc.overshoot_pct | at most 2% | 0.63 | 0.24 | 0.34 | 0.60 | met |
-| function, ADC's switch on vout | sample_adc.held_error_mv | at most 4 mV | 1.94 | 1.27 | 0.70 | 2.45 | met |
+| settling, ADC's switch on vout (see Ports) | step_adc.settle_ns | at most 80 ns | 57.4 | 56.7 | 67.1 | 53.3 | met |
+| overshoot, ADC's switch on vout (see Ports) | step_adc.overshoot_pct | at most 2% | 0.63 | 0.24 | 0.34 | 0.60 | met |
+| function, ADC's switch on vout (see Ports) | sample_adc.held_error_mv | at most 4 mV | 1.94 | 1.27 | 0.70 | 2.45 | met |
 | function from enable, ss_cold | sequence.held_error_mv | at most 4 mV | | 1.56 | | | met |
 | model's settling | model.settle_ns | at most 80 ns | 51.6 | 36.3 | 46.0 | 49.8 | met |
 | sine SFDR on the transistors (stretch) | sine.sfdr_db | at least 66 dB | 40.69 | | | | missed, gates nothing |
@@ -125,7 +125,7 @@ Every row that is not met stands in signoff/pending with its worst figure and th
 
 | row | worst figure | limit | reason |
 |---|---|---|---|
-| ground_rejection | 24.9 dB at ss_cold, 27.2 dB at tt | at least 35 dB | the body effect of the pair's well and the pair's drains riding on vss give terms of opposite sign whose balance moves with the corner; four attempts are recorded, and the last, the well divided between vdd and the quiet inp, reached 28.3 dB at worst but took most of the settling tail's margin and was not kept; a second drain cascode has no room at the hot corners |
+| ground_rejection | 24.9 dB at ss_cold, 27.2 dB at tt, vdd moving with vss | at least 35 dB | the body effect of the pair's well and the pair's drains riding on vss give terms of opposite sign whose balance moves with the corner; four attempts are recorded, and the last, the well divided between vdd and the quiet inp, reached 28.3 dB at worst but took most of the settling tail's margin and was not kept; a second drain cascode has no room at the hot corners |
 | noise | 204.5 uV at ff_hot, 85 C | at most 200 uV | the second stages give about half the noise power; N = 1 with Cc equal to the whole 5 pF load cut the estimate from 292.2 uV, and the bound at the settling these sizes keep is about 208 uV |
 | first_stage_gain | 32.8 dB at ff_hot, 40.3 dB at ss_hot, 43.6 dB at tt | at least 46 dB | M1 and M1c share the room between the tail and n1, and the second noise attempt lifted n1 and d2 |
 
