@@ -61,8 +61,8 @@ driven by a kit inv_2 and inv_8 in series, which leaves vout 1 ns after clk rise
 25 ns before clk falls. A weaker switch lengthens the settling. Its resistance in series with the
 2 pF moves the load that vout sees away from the one that Cc and Cl track, and the doublet's tail
 then sets the settling, so an lvt gate of an eighth of that width (NMOS 2.5/0.15 um, PMOS
-5/0.35 um) misses 80 ns at ss_hot, though plain RC sizing would accept it for an 80 ns window.
-The benches run only the switch named here.
+5/0.35 um) misses 80 ns at ss_hot in a trial run outside the benches, amp_core extracted, though
+plain RC sizing would accept it for an 80 ns window. The benches run only the switch named here.
 
 vin's load comes from the vin_load bench, a 1 MHz AC run at nine levels of vin, run as
 ``signoff sim signoff/track_hold.toml vin_load`` at the four corners with amp_core extracted. The
@@ -246,7 +246,8 @@ because ngspice has no periodic noise analysis (see Noise below).
 
 The ground bench moves vdd's source with vss, so the supply across the IP stays constant and
 only its reference to vin, vref and vout moves. With vss alone moving and vdd held, the row also
-misses at ss_hot and ff_hot.
+misses at ss_hot and ff_hot, in trial runs on a copy of the ground bench with vdd held, amp_core
+extracted.
 
 Both SFDR rows are stretch rows and gate nothing. Through 1 kOhm the input's own load sets
 them (see Input through the source).

@@ -45,7 +45,7 @@ In track (clk high) S1 joins plate A to vin and S2 closes the amplifier in unity
 
 vin's load is printed by the vin_load bench, a 1 MHz AC run with vin driven stiffly through an ammeter at nine levels, and the figures above are from `signoff sim signoff/track_hold.toml vin_load` at the four corners on this revision, amp_core extracted. The bench has no row, so the whole run does not run it.
 
-The ADC's sampling capacitor may leave vout to convert, but only to come back in track: it must reconnect before clk falls, precharged to vref. A jump on vout that does not reach c decays with the doublet time constant, not with the loop, so a capacitor that rejoins vout in hold at its old value spoils that sample. The step_adc and sample_adc benches drive the load through such a switch, and the rows with the ADC's switch hold for it alone: an lvt transmission gate of NMOS 20/0.15 um and PMOS 40/0.35 um, each gate driven by a kit inv_2 and inv_8 in series, which leaves vout 1 ns after clk rises and rejoins it 25 ns before clk falls. A weaker switch lengthens the settling, because its resistance in series with the 2 pF moves the load that vout sees away from the one that Cc and Cl track, and the doublet's tail then sets the settling. An lvt gate of an eighth of that width (NMOS 2.5/0.15 um, PMOS 5/0.35 um) misses 80 ns at ss_hot, though plain RC sizing would accept it for an 80 ns window. The benches run only the switch named here.
+The ADC's sampling capacitor may leave vout to convert, but only to come back in track: it must reconnect before clk falls, precharged to vref. A jump on vout that does not reach c decays with the doublet time constant, not with the loop, so a capacitor that rejoins vout in hold at its old value spoils that sample. The step_adc and sample_adc benches drive the load through such a switch, and the rows with the ADC's switch hold for it alone: an lvt transmission gate of NMOS 20/0.15 um and PMOS 40/0.35 um, each gate driven by a kit inv_2 and inv_8 in series, which leaves vout 1 ns after clk rises and rejoins it 25 ns before clk falls. A weaker switch lengthens the settling, because its resistance in series with the 2 pF moves the load that vout sees away from the one that Cc and Cl track, and the doublet's tail then sets the settling. An lvt gate of an eighth of that width (NMOS 2.5/0.15 um, PMOS 5/0.35 um) misses 80 ns at ss_hot in a trial run outside the benches, amp_core extracted, though plain RC sizing would accept it for an 80 ns window. The benches run only the switch named here.
 
 ## Results
 
